@@ -1,0 +1,25 @@
+.subckt lenmux vcc vee ina_p ina_n inb_p inb_n ck_p ck_n out_p out_n iref
++ ofsa0 ofsa1 ofsa2 ofsa3 ofsa4 ofsb0 ofsb1 ofsb2 ofsb3 ofsb4 dcc0 dcc1 dcc2 dcc3 dcc4
+xbias vcc vee iref ib_inbufa ib_inbufb ib_core ib_clkamp ib_outdrv ib_ofsa ib_ofsb ib_dcc lenmux_bias
+
+xinbuf_a vcc vee ina_p ina_n da_p da_n ib_inbufa lenmux_inbuf
+xinbuf_b vcc vee inb_p inb_n db_p db_n ib_inbufb lenmux_inbuf
+xclkamp vcc vee ck_p ck_n ckq_p ckq_n dcc_p dcc_n ib_clkamp lenmux_clkamp
+xcore vcc vee da_p da_n db_p db_n ckq_p ckq_n core_p core_n ofsa_p ofsa_n ofsb_p ofsb_n ib_core lenmux_core
+xoutdrv vcc vee core_p core_n out_p out_n ib_outdrv lenmux_outdrv
+
+* trim dacs
+xofsa vcc vee ib_ofsa ofsa0 ofsa1 ofsa2 ofsa3 ofsa4 ofsa_p ofsa_n lenmux_idac unit=11u
+xofsb vcc vee ib_ofsb ofsb0 ofsb1 ofsb2 ofsb3 ofsb4 ofsb_p ofsb_n lenmux_idac unit=11u
+xdcc vcc vee ib_dcc dcc0 dcc1 dcc2 dcc3 dcc4 dcc_p dcc_n lenmux_idac unit=32u
+
+* wiring between blocks
+xc_w_ckq_p ckq_p vee cparasitic c=12f ; 120 um from the clock amplifier across both quads
+xc_w_ckq_n ckq_n vee cparasitic c=12f
+xc_w_da_p da_p vee cparasitic c=5f ; 50 um buffer to core
+xc_w_da_n da_n vee cparasitic c=5f
+xc_w_db_p db_p vee cparasitic c=5f
+xc_w_db_n db_n vee cparasitic c=5f
+xc_w_core_p core_p vee cparasitic c=5f ; 50 um core to driver
+xc_w_core_n core_n vee cparasitic c=5f
+.ends lenmux

@@ -1,0 +1,134 @@
+.subckt lenmux_core vcc vee ina_p ina_n inb_p inb_n ck_p ck_n out_p out_n ofsa_p ofsa_n ofsb_p ofsb_n ib
+* the technique that sets this selector apart is its single-rail level plan. every
+* level is referred to vcc by whole V_BE drops and rppd drops that carry mirrored
+* currents, and each HBT's Vce is set by resistor drops alone
+
+* output loads and cascodes
+xr_load_p vcc out_p vee rppd w=10u l=1.66u b=0
+xr_load_n vcc out_n vee rppd w=10u l=1.66u b=0
+xq_casc_p out_p casc_base sum_p vee npn13G2 Nx=4
+xq_casc_n out_n casc_base sum_n vee npn13G2 Nx=4
+
+* dummy loads and cascodes
+xr_load_dummy_p vcc dummy_p vee rppd w=10u l=1.66u b=0
+xr_load_dummy_n vcc dummy_n vee rppd w=10u l=1.66u b=0
+xq_casc_dummy_p dummy_p casc_base dummy_sum_p vee npn13G2 Nx=4
+xq_casc_dummy_n dummy_n casc_base dummy_sum_n vee npn13G2 Nx=4
+
+* cell a quad
+xq_quad_a1 sum_n ck_p col_a_p vee npn13G2 Nx=4
+xq_quad_a2 sum_p ck_p col_a_n vee npn13G2 Nx=4
+xq_quad_dummy_a1 dummy_sum_n ck_n col_a_p vee npn13G2 Nx=4
+xq_quad_dummy_a2 dummy_sum_p ck_n col_a_n vee npn13G2 Nx=4
+
+* cell b quad
+xq_quad_b1 sum_n ck_n col_b_p vee npn13G2 Nx=4
+xq_quad_b2 sum_p ck_n col_b_n vee npn13G2 Nx=4
+xq_quad_dummy_b1 dummy_sum_n ck_p col_b_p vee npn13G2 Nx=4
+xq_quad_dummy_b2 dummy_sum_p ck_p col_b_n vee npn13G2 Nx=4
+
+* cell a data pair
+* no cap_cmim across the degeneration, because the offset dac and the tails put about
+* 40 fF on each split-tail node, which already lifts the gain by 1.5 dB at 60 GHz
+xq_data_a1p col_a_p ina_p ofsa_p vee npn13G2 Nx=2
+xq_data_a2p col_a_p ina_p ofsa_p vee npn13G2 Nx=2
+xq_data_a3p col_a_p ina_p ofsa_p vee npn13G2 Nx=2
+xq_data_a4p col_a_p ina_p ofsa_p vee npn13G2 Nx=2
+xq_data_a1n col_a_n ina_n ofsa_n vee npn13G2 Nx=2
+xq_data_a2n col_a_n ina_n ofsa_n vee npn13G2 Nx=2
+xq_data_a3n col_a_n ina_n ofsa_n vee npn13G2 Nx=2
+xq_data_a4n col_a_n ina_n ofsa_n vee npn13G2 Nx=2
+xr_deg_a ofsa_p ofsa_n vee rppd w=2u l=1.05u b=0
+
+* cell b data pair
+xq_data_b1p col_b_p inb_p ofsb_p vee npn13G2 Nx=2
+xq_data_b2p col_b_p inb_p ofsb_p vee npn13G2 Nx=2
+xq_data_b3p col_b_p inb_p ofsb_p vee npn13G2 Nx=2
+xq_data_b4p col_b_p inb_p ofsb_p vee npn13G2 Nx=2
+xq_data_b1n col_b_n inb_n ofsb_n vee npn13G2 Nx=2
+xq_data_b2n col_b_n inb_n ofsb_n vee npn13G2 Nx=2
+xq_data_b3n col_b_n inb_n ofsb_n vee npn13G2 Nx=2
+xq_data_b4n col_b_n inb_n ofsb_n vee npn13G2 Nx=2
+xr_deg_b ofsb_p ofsb_n vee rppd w=2u l=1.05u b=0
+
+* cell a split tails
+* 0.16 V of degeneration holds a 10 % area draw to 2 % of an instance's current,
+* and the tail still keeps 0.45 V at slow_cold
+xq_tail_a1p ofsa_p tail_bias deg_a1p vee npn13G2 Nx=2
+xq_tail_a2p ofsa_p tail_bias deg_a2p vee npn13G2 Nx=2
+xq_tail_a3p ofsa_p tail_bias deg_a3p vee npn13G2 Nx=2
+xq_tail_a4p ofsa_p tail_bias deg_a4p vee npn13G2 Nx=2
+xr_tail_a1p deg_a1p vee vee rppd w=4u l=2.2u b=0
+xr_tail_a2p deg_a2p vee vee rppd w=4u l=2.2u b=0
+xr_tail_a3p deg_a3p vee vee rppd w=4u l=2.2u b=0
+xr_tail_a4p deg_a4p vee vee rppd w=4u l=2.2u b=0
+xq_tail_a1n ofsa_n tail_bias deg_a1n vee npn13G2 Nx=2
+xq_tail_a2n ofsa_n tail_bias deg_a2n vee npn13G2 Nx=2
+xq_tail_a3n ofsa_n tail_bias deg_a3n vee npn13G2 Nx=2
+xq_tail_a4n ofsa_n tail_bias deg_a4n vee npn13G2 Nx=2
+xr_tail_a1n deg_a1n vee vee rppd w=4u l=2.2u b=0
+xr_tail_a2n deg_a2n vee vee rppd w=4u l=2.2u b=0
+xr_tail_a3n deg_a3n vee vee rppd w=4u l=2.2u b=0
+xr_tail_a4n deg_a4n vee vee rppd w=4u l=2.2u b=0
+
+* cell b split tails
+xq_tail_b1p ofsb_p tail_bias deg_b1p vee npn13G2 Nx=2
+xq_tail_b2p ofsb_p tail_bias deg_b2p vee npn13G2 Nx=2
+xq_tail_b3p ofsb_p tail_bias deg_b3p vee npn13G2 Nx=2
+xq_tail_b4p ofsb_p tail_bias deg_b4p vee npn13G2 Nx=2
+xr_tail_b1p deg_b1p vee vee rppd w=4u l=2.2u b=0
+xr_tail_b2p deg_b2p vee vee rppd w=4u l=2.2u b=0
+xr_tail_b3p deg_b3p vee vee rppd w=4u l=2.2u b=0
+xr_tail_b4p deg_b4p vee vee rppd w=4u l=2.2u b=0
+xq_tail_b1n ofsb_n tail_bias deg_b1n vee npn13G2 Nx=2
+xq_tail_b2n ofsb_n tail_bias deg_b2n vee npn13G2 Nx=2
+xq_tail_b3n ofsb_n tail_bias deg_b3n vee npn13G2 Nx=2
+xq_tail_b4n ofsb_n tail_bias deg_b4n vee npn13G2 Nx=2
+xr_tail_b1n deg_b1n vee vee rppd w=4u l=2.2u b=0
+xr_tail_b2n deg_b2n vee vee rppd w=4u l=2.2u b=0
+xr_tail_b3n deg_b3n vee vee rppd w=4u l=2.2u b=0
+xr_tail_b4n deg_b4n vee vee rppd w=4u l=2.2u b=0
+
+* bias input mirror
+xm_bias_in ib ib vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xm_bias_tail tail_bias ib vcc vcc sg13_hv_pmos w=400u l=1u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
+xm_bias_gate casc_gate ib vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+
+* tail reference
+* replica of one tail instance at 1 mA, so the tail base currents cost only 2 to 5 %
+xq_tail_ref tail_bias tail_bias deg_ref vee npn13G2 Nx=2
+xr_tail_ref deg_ref vee vee rppd w=4u l=2.2u b=0
+xc_tail_ref tail_bias vee cap_cmim w=20u l=20u
+
+* nmos cascode gate
+* the gate sits two V_BE and 0.5 V above vee, because a gate referred to vcc moves
+* with vcc, the rppd corner and the nmos threshold together and leaves the 0.5 to 1.2 V
+* window of the sink below it at slow_cold or fast_hot
+xr_gate_shift casc_gate gate_mid vee rppd w=1u l=38.7u b=0
+xq_gate_hi gate_mid gate_mid gate_low vee npn13G2 Nx=1
+xq_gate_lo gate_low gate_low vee vee npn13G2 Nx=1
+xc_gate casc_gate vee cap_cmim w=10u l=10u
+
+* cascode base
+xr_casc_base vcc casc_base vee rppd w=2u l=2.06u b=0
+xm_casc_sink casc_base casc_gate sink vee sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xq_casc_sink sink tail_bias deg_sink vee npn13G2 Nx=1
+xr_casc_sink deg_sink vee vee rppd w=2u l=2.21u b=0
+xc_casc_base vcc casc_base cap_cmim w=30u l=30u
+
+* wire loads
+* outputs 10f to the output driver, quad sums 5f across both cells, clock 10f
+* along both quads, split tails 5f to the offset dacs
+xc_w_out_p out_p vee cparasitic c=10f
+xc_w_out_n out_n vee cparasitic c=10f
+xc_w_sum_p sum_p vee cparasitic c=5f
+xc_w_sum_n sum_n vee cparasitic c=5f
+xc_w_dummy_sum_p dummy_sum_p vee cparasitic c=5f
+xc_w_dummy_sum_n dummy_sum_n vee cparasitic c=5f
+xc_w_ck_p ck_p vee cparasitic c=10f
+xc_w_ck_n ck_n vee cparasitic c=10f
+xc_w_ofsa_p ofsa_p vee cparasitic c=5f
+xc_w_ofsa_n ofsa_n vee cparasitic c=5f
+xc_w_ofsb_p ofsb_p vee cparasitic c=5f
+xc_w_ofsb_n ofsb_n vee cparasitic c=5f
+.ends lenmux_core

@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it
+and were given only the requirements and the plan. They worked concrete cases
+by hand from the kit's model cards, and nothing was simulated in the review.
+Each finding below was folded into the plan and is now covered by the test or
+run in its last column. A second review of the plan added cases S1 to S3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - serious
+     - Clock stages 2 and 3 are driven by emitter followers, so the off device
+       of each pair would see 2 V_BE (1.62 V at fast_hot, up to 1.9 V at
+       slow_cold), above the 1.5 V limit.
+     - HBT cascodes on clock stages 2 and 3 with their bases at VCC - 0.15 V.
+     - ``pam4.vce_max_v`` at every corner; the dc bench prints the least and
+       largest Vce of every device class with the clock static each way and
+       balanced (``dc.vce_least_*``, ``dc.vce_most_*``).
+   * - R2
+     - serious
+     - The gain budget took the emitter resistance as V_T/I. With the model's
+       RE of 28.5 ohm per emitter and its high-injection knee the chain lost
+       0.4 to 2.3 dB and failed the gain row.
+     - Budget with the model's RE and knee, core R_deg about 170 ohm, output
+       R_deg about 8 ohm, 400 mVppd input full scale.
+     - ``ac.gain_db`` at every corner, with ``gain_inbuf_db``,
+       ``gain_core_db`` and ``gain_outdrv_db`` printed by the same bench.
+   * - R3
+     - serious
+     - The offset DAC range was too small, and the kit draws each npn13G2
+       instance's area with sigma 10 %, so the untrimmed offset ran out of
+       code over five seeds and two paths.
+     - Every matched device from at least four separately drawn instances,
+       and an offset DAC of plus or minus 0.17 mA per tail.
+     - ``make offsets`` (30 seeds at tt, in the offsets record);
+       ``trim.codes_at_rail`` at every corner and seed, where a code at 0 or
+       31 is a miss.
+   * - R4
+     - serious
+     - rsil's 3100 ppm/K makes a 50 ohm back-termination 67 ohm at slow_hot,
+       which starves the output cascode and lowers the output pole.
+     - Terminations, loads, degeneration and level shifts in rppd.
+     - The ac and dc benches at slow_hot, with the output cascode's least Vce
+       in ``dc.vce_least_outdrv_casc``.
+   * - R5
+     - serious
+     - The planted linearity fault (core degeneration at a tenth) could not
+       fail the linearity row, because the bench scales its input to 600
+       mVppd out.
+     - Gain fault on the core loads drawn at half length, linearity fault on
+       an output cascode base taken from too long an rppd.
+     - ``signoff run`` runs both ``[[fault]]`` entries of the configuration.
+   * - R6
+     - moderate
+     - A duty search that drives the output average to zero also drives the
+       mean residual offset, which leaves up to 0.9 % of duty error.
+     - Full-scale inputs and a second run with the inputs swapped, so that
+       half the difference of the two averages carries no offset. Duty error
+       read from the crossings at the midpoint of the two levels.
+     - Tests duty-1 and duty-5 of the search tests (D = 0.5 with 1.5 mV
+       offsets on both paths reads 0.5 within 0.1 %).
+   * - R7
+     - moderate
+     - A search on the output's sign can end a whole step from zero.
+     - A last step keeps the better of the final code and its neighbour.
+     - Tests code-2 and code-3 of the search tests (an offset just under one
+       step, both signs); ``trim.offset_mv`` at slow_hot.
+   * - R8
+     - moderate
+     - The clock passes three stages more than the data, so a bench that
+       places the data by pin timing can open each selection window on a DAC
+       edge.
+     - The pam4 bench measures the data and clock delays in its own first run
+       and places the symbols on the windows.
+     - ``make phase``: a sweep of the data against the clock by plus or minus
+       5 ps at tt, in the phase record.
+   * - R9
+     - moderate
+     - A capacitively degenerated pair shows a negative input resistance
+       over part of the band, which an inductive emitter follower can turn
+       into oscillation.
+     - Each follower that drives such a pair keeps more series resistance
+       than the negative part.
+     - ``ef.peaking_db`` and ``ef.ripple_mv`` at every corner.
+   * - S1
+     - serious
+     - With VCC on and iref absent or low, every mirrored current is missing
+       and the core and output tails float to about 1.7 to 2.2 V of Vce.
+     - Full iref must flow before VCC passes 1.5 V on power-up and until VCC
+       falls below 1.5 V on power-down, a rule of the port table.
+     - The first run of the pam4 bench ramps iref up, then VCC up, then VCC
+       down, then iref down, inside ``pam4.vce_max_v``.
+   * - S2
+     - serious
+     - Undriven data or clock pins let the bases of the first HBTs fall, so
+       the input followers and the first clock pair see about 3 V.
+     - Each termination's centre tap is held at VCC - 0.40 V through about
+       1 kohm of rppd from a drop that carries a mirrored current.
+     - The dc bench's last state disconnects the data and clock sources;
+       ``dc.vce_max_v`` is held to 1.5 V by the configuration's own row
+       vce_static.
+   * - S3
+     - moderate
+     - With the clock static one side of each clock pair carries all the
+       current and becomes a follower loaded by its tail, which can make the
+       follower ahead of it peak or ring. A bench with the clock balanced
+       alone hides this.
+     - The ef bench runs with the clock balanced and static each way, with
+       differential excitation and common-mode excitation through the supply.
+     - ``ef.peaking_db`` and ``ef.ripple_mv`` at every corner; a follower that
+       no excitation reaches fails the run.

@@ -1,0 +1,111 @@
+namespace eval search {}
+
+# Binary search of a 5-bit code whose figure rises with the code. The
+# measure command gets a code and returns the figure; each code is measured
+# once. The bits are decided from the MSB on the figure's sign, and then the
+# final code and its upper neighbour are compared, because a search on the
+# sign alone can stop a whole step from zero.
+proc search::code {measure} {
+    set seen [dict create]
+    set code 0
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$code | (1 << $bit)}]
+        set figure [search::measure_once $measure $trial seen]
+        if {$figure < 0} {
+            set code $trial
+        }
+    }
+    set figure [search::measure_once $measure $code seen]
+    if {$code < 31} {
+        set above [search::measure_once $measure [expr {$code + 1}] seen]
+        if {abs($above) < abs($figure)} {
+            incr code
+            set figure $above
+        }
+    }
+    return [list $code $figure]
+}
+
+proc search::measure_once {measure code seenName} {
+    upvar 1 $seenName seen
+    if {![dict exists $seen $code]} {
+        set figure [{*}$measure $code]
+        if {![string is double -strict $figure]} {
+            error "search: code $code measured '$figure', not a number"
+        }
+        dict set seen $code $figure
+    }
+    return [dict get $seen $code]
+}
+
+# Half the difference of the averages of two runs with the inputs swapped:
+# the alternating output averages A(2D-1) plus the mean offset in the first
+# and -A(2D-1) plus the same offset in the second, so this leaves A(2D-1).
+proc search::duty_figure {averageStraight averageSwapped} {
+    return [expr {($averageStraight - $averageSwapped) / 2.0}]
+}
+
+# Duty cycle of the output's high state, read from its crossings of the
+# level midway between its two levels. At 28 GHz the output spends much of
+# each period on its edges, so the levels are the mean peaks of the high and
+# low intervals found by a first pass at the mean.
+proc search::duty {points from to} {
+    set values {}
+    foreach point $points {
+        lassign $point time value
+        if {$time >= $from && $time <= $to} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] < 10} {
+        error "search: too few points between $from and $to"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+    set edges [wave::crossings $points $mean $from $to]
+    if {[llength $edges] < 4} {
+        error "search: the output does not alternate"
+    }
+    set peaks [dict create rise {} fall {}]
+    foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
+        set extreme {}
+        foreach point $points {
+            lassign $point time value
+            if {$time < [lindex $start 0]} continue
+            if {$time > [lindex $stop 0]} break
+            if {$extreme eq {} || ([lindex $start 1] eq "rise" ? $value > $extreme : $value < $extreme)} {
+                set extreme $value
+            }
+        }
+        if {$extreme ne {}} {
+            dict lappend peaks [lindex $start 1] $extreme
+        }
+    }
+    set highs [dict get $peaks rise]
+    set lows [dict get $peaks fall]
+    if {[llength $highs] == 0 || [llength $lows] == 0} {
+        error "search: the output does not alternate"
+    }
+    set middle [expr {([tcl::mathop::+ {*}$highs] / [llength $highs] + [tcl::mathop::+ {*}$lows] / [llength $lows]) / 2.0}]
+    set edges [wave::crossings $points $middle $from $to]
+    set rises [lmap edge $edges {expr {[lindex $edge 1] eq "rise" ? [lindex $edge 0] : [continue]}}]
+    if {[llength $rises] < 3} {
+        error "search: fewer than two whole periods between $from and $to"
+    }
+    set first [lindex $rises 0]
+    set last [lindex $rises end]
+    set highTime 0.0
+    set state ""
+    set since 0.0
+    foreach edge $edges {
+        lassign $edge time kind
+        if {$time < $first || $time > $last} continue
+        if {$kind eq "rise"} {
+            set since $time
+            set state high
+        } elseif {$state eq "high"} {
+            set highTime [expr {$highTime + $time - $since}]
+            set state low
+        }
+    }
+    return [expr {$highTime / ($last - $first)}]
+}
