@@ -47,7 +47,7 @@ set num_threads=1
 * a 50 mV step on every input, with the clock balanced and then static
 * each way, and a quiet window after it
 op
-let step_at = v(param_step)[0]
+let step_at = v(param_step)
 let ef_from = step_at + 500p
 let ef_to = step_at + 1n
 set ef_from = "$&ef_from"

@@ -69,7 +69,7 @@ rload out_p out_n 100
 cload_p out_p 0 30f
 cload_n out_n 0 30f
 .option method=gear
-.save v(out_p) v(out_n)
+.save v(out_p) v(out_n) v(vcc)
 .end}]
     close $channel
 }
@@ -102,6 +102,15 @@ proc trim::send {pipe command} {
         lappend lines $line
     }
     return $lines
+}
+
+proc trim::finish {pipe} {
+    puts $pipe "quit"
+    flush $pipe
+    read $pipe
+    if {[catch {close $pipe} message]} {
+        error "trim: ngspice did not end cleanly: $message"
+    }
 }
 
 proc trim::value {pipe expression} {
@@ -174,7 +183,7 @@ proc trim::run {directory header netlist untrimmedOnly} {
         lappend figures code_ofs$path $code offset_mv [format %.3f [expr {1000 * abs($residual)}]]
     }
     if {$untrimmedOnly} {
-        close $pipe
+        trim::finish $pipe
         return $figures
     }
 
@@ -194,7 +203,7 @@ proc trim::run {directory header netlist untrimmedOnly} {
         }
     }
     lappend figures codes_at_rail $rail
-    close $pipe
+    trim::finish $pipe
     return $figures
 }
 
@@ -202,8 +211,12 @@ proc trim::run {directory header netlist untrimmedOnly} {
 # outside signoff (make trim, make offsets).
 proc trim::standalone {cornerName temp seed} {
     global root
+    global env
     set directory [file join $root build trim $cornerName-$temp-$seed]
     file mkdir $directory
+    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $directory
+    set env(SPICE_USERINIT_DIR) $directory
+    set env(PDK) ihp-sg13g2
     set corners [corner::read [file join $root signoff lenmux.limits.toml]]
     set header [file join $directory header.spice]
     set channel [open $header w]
