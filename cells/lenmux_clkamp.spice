@@ -11,10 +11,13 @@ xc_w_in_p in_p vee cparasitic c=5f
 xc_w_in_n in_n vee cparasitic c=5f
 
 * bias mirror
-xm_bias_diode ib ib vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
-xm_bias_ref1 ref1 ib vcc vcc sg13_hv_pmos w=100u l=1u ng=10 as=22p ad=19p ps=124u pd=104u
-xm_bias_ref2 ref2 ib vcc vcc sg13_hv_pmos w=100u l=1u ng=10 as=22p ad=19p ps=124u pd=104u
-xm_bias_ref3 ref3 ib vcc vcc sg13_hv_pmos w=100u l=1u ng=10 as=22p ad=19p ps=124u pd=104u
+* short channels and xc_start turn the mirror on within a fast supply ramp. the diode
+* is 1.9 % wide to offset the higher vds of the outputs.
+xm_bias_diode ib ib vcc vcc sg13_hv_pmos w=10.19u l=0.5u ng=1 as=3.4646p ad=3.4646p ps=21.06u pd=21.06u
+xc_start ib vee cap_cmim w=5u l=5u
+xm_bias_ref1 ref1 ib vcc vcc sg13_hv_pmos w=50u l=0.5u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
+xm_bias_ref2 ref2 ib vcc vcc sg13_hv_pmos w=50u l=0.5u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
+xm_bias_ref3 ref3 ib vcc vcc sg13_hv_pmos w=50u l=0.5u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
 
 * local references
 xq_ref1 ref1 ref1 ref1_e vee npn13G2 Nx=2
@@ -37,7 +40,9 @@ xr_string string_e vee vee rppd w=1u l=1.28u b=0
 xc_casc_base casc_base vcc cap_cmim w=30u l=30u
 xc_pin_bias pin_bias vcc cap_cmim w=20u l=20u
 xc_casc_gate casc_gate vcc cap_cmim w=20u l=20u
-xc_trim_gate trim_gate vcc cap_cmim w=20u l=20u
+* trim_gate has no cap of its own because the trim cascode gates already decouple it.
+* a cap to vcc lifts it to two thirds of vcc at power-up, and dcc_p and dcc_n with it,
+* before the dac and hold currents flow. a cap to vee holds it low for tens of ns.
 
 * stage 1 pair
 xq_pair1_p0 load1_n in_p tail1 vee npn13G2 Nx=1

@@ -90,15 +90,20 @@ xr_tail_b3n deg_b3n vee vee rppd w=4u l=2.2u b=0
 xr_tail_b4n deg_b4n vee vee rppd w=4u l=2.2u b=0
 
 * bias input mirror
-xm_bias_in ib ib vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xm_bias_tail tail_bias ib vcc vcc sg13_hv_pmos w=400u l=1u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
-xm_bias_gate casc_gate ib vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* short channels keep the gate area small enough for the 100 ua from the pin, and the
+* diode is 1.6 % wide to offset the higher vds of the outputs. xc_start pulls ib down
+* while vcc ramps, which turns the tails on before the data inputs reach their level.
+* without it the tails see up to 1.6 V at fast_hot during a 0.2 ns supply ramp.
+xm_bias_in ib ib vcc vcc sg13_hv_pmos w=10.16u l=0.5u ng=1 as=3.4544p ad=3.4544p ps=21u pd=21u
+xc_start ib vee cap_cmim w=8u l=8u
+xm_bias_tail tail_bias ib vcc vcc sg13_hv_pmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
+xm_bias_gate casc_gate ib vcc vcc sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * tail reference
 * replica of one tail instance at 1 mA, so the tail base currents cost only 2 to 5 %
 xq_tail_ref tail_bias tail_bias deg_ref vee npn13G2 Nx=2
 xr_tail_ref deg_ref vee vee rppd w=4u l=2.2u b=0
-xc_tail_ref tail_bias vee cap_cmim w=20u l=20u
+xc_tail_ref tail_bias vee cap_cmim w=5u l=5u ; small, so tail_bias keeps pace with the supply ramp
 
 * nmos cascode gate
 * the gate sits two V_BE and 0.5 V above vee, because a gate referred to vcc moves

@@ -1,9 +1,12 @@
 .subckt lenmux_idac vcc vee ib d0 d1 d2 d3 d4 out_p out_n unit=5.5u
 
 * bias input mirror
-* the reference leg runs at eight units, so its pmos width follows unit
-xm_bias_in ib ib vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xm_bias_ref bit_bias ib vcc vcc sg13_hv_pmos w={3.2*unit} l=1u ng=4 as={0.848e-6*unit} ad={0.608e-6*unit} ps={4.8*unit+2.12e-6} pd={3.2*unit+1.52e-6}
+* the reference leg runs at eight units, so its pmos width follows unit. short
+* channels and xc_start turn the mirror on within a fast supply ramp, and the diode is
+* 2.2 % wide to offset the higher vds of the reference leg.
+xm_bias_in ib ib vcc vcc sg13_hv_pmos w=20.45u l=0.5u ng=2 as=6.953p ad=3.8855p ps=42.26u pd=21.21u
+xc_start ib vee cap_cmim w=4u l=4u
+xm_bias_ref bit_bias ib vcc vcc sg13_hv_pmos w={1.6*unit} l=0.5u ng=2 as={0.544e-6*unit} ad={0.304e-6*unit} ps={3.2*unit+1.36e-6} pd={1.6*unit+0.76e-6}
 
 * bit reference
 * resistor lengths scale as 1/unit for a 0.12 V drop, and the always-on switch
@@ -11,7 +14,7 @@ xm_bias_ref bit_bias ib vcc vcc sg13_hv_pmos w={3.2*unit} l=1u ng=4 as={0.848e-6
 xq_ref bit_bias bit_bias deg_ref vee npn13G2 Nx=1
 xr_ref deg_ref switch_ref vee rppd w=1u l={(0.015/unit-68.6)*3.892e-9} b=0
 xm_switch_ref switch_ref vcc vee vee sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xc_ref bit_bias vee cap_cmim w=10u l=10u
+xc_ref bit_bias vee cap_cmim w=3u l=3u ; small, so the bits conduct by the end of a fast supply ramp
 
 * complements
 xm_inv0_p d0_n d0 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,14 +1,18 @@
 .subckt lenmux_inbuf vcc vee in_p in_n out_p out_n ib
 
 * local reference
+* xc_start pulls ib down while vcc ramps. the follower sources, and with them the level
+* shift that holds the core tails under 1.5 V, are then on by the end of a fast ramp.
 xm_diode_ib ib ib vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=12p ad=6p ps=22.4u pd=1.2u
+xc_start ib vee cap_cmim w=4u l=4u
 xm_mirror_ref ref ib vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=18p ad=12p ps=24.4u pd=4.8u
 xq_ref ref ref ref_e vee npn13G2 Nx=1
 xr_ref ref_e vee vee rppd w=2u l=10.5u b=0
 
 * cascode gate
+* gcas has no cap beyond the cascode gates, so it follows its sink within a few hundred
+* ps of the supply ramp
 xr_gcas vcc gcas vee rppd w=1u l=11.4u b=0
-xc_gcas gcas vee cap_cmim w=10u l=10u
 xm_diode_gcas gcas gcas gcas_m vee sg13_hv_nmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
 xq_gcas gcas_m ref gcas_e vee npn13G2 Nx=1
 xr_gcas_e gcas_e vee vee rppd w=2u l=10.5u b=0

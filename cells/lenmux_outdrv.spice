@@ -3,24 +3,32 @@
 * local references
 * the tails have their own 1 mA reference because their 34 mA of base current
 * would pull the 200 uA reference down by about a third.
-xm_diode_ib ib ib vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=12p ad=6p ps=22.4u pd=1.2u
-xm_mirror_ref ref ib vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=18p ad=12p ps=24.4u pd=4.8u
+* short pmos channels and xc_start bring both references up during a fast supply
+* ramp. the diode is 1.7 % wide to offset the higher vds of the outputs.
+xm_diode_ib ib ib vcc vcc sg13_hv_pmos w=10.17u l=0.5u ng=1 as=3.4578p ad=3.4578p ps=21.02u pd=21.02u
+xc_start ib vee cap_cmim w=6.5u l=6.5u
+xm_mirror_ref ref ib vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xq_ref ref ref ref_e vee npn13G2 Nx=1
 xr_ref ref_e vee vee rppd w=2u l=14.4u b=0
-xm_mirror_tail ref_tail ib vcc vcc sg13_hv_pmos w=200u l=1u ng=20 as=66p ad=60p ps=50u pd=24u
+xm_mirror_tail ref_tail ib vcc vcc sg13_hv_pmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
 xq_ref_tail ref_tail ref_tail ref_tail_e vee npn13G2 Nx=1 ; same emitter density as the tails
 xr_ref_tail ref_tail_e vee vee rppd w=4u l=2.16u b=0
 
 * cascode gate
+* gcas has no cap beyond the cascode gates. it must follow its sink within a few
+* hundred ps of the supply ramp, because the level shift it enables holds the output
+* tails under 1.5 V at power-up.
 xr_gcas vcc gcas vee rppd w=1u l=9.35u b=0
-xc_gcas gcas vee cap_cmim w=10u l=10u
 xm_diode_gcas gcas gcas gcas_m vee sg13_hv_nmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
 xq_gcas gcas_m ref gcas_e vee npn13G2 Nx=1
 xr_gcas_e gcas_e vee vee rppd w=2u l=14.4u b=0
 
 * output cascode base
+* cb is decoupled to vcc, and only lightly. tied to vee it lags a rising supply and
+* the cascodes take nearly all of vcc, and a large cap holds its drop after the output
+* current has gone at power-down.
 xr_cb vcc cb vee rppd w=2u l=4.73u b=0 ; sets the output pair vce
-xc_cb cb vee cap_cmim w=30u l=30u
+xc_cb cb vcc cap_cmim w=10u l=10u
 xm_casc_cb cb gcas cb_m vee sg13_hv_nmos w=10u l=0.45u ng=2 as=4.5p ad=3p ps=12.4u pd=1.2u
 xq_sink_cb cb_m ref cb_e vee npn13G2 Nx=2
 xr_sink_cb cb_e vee vee rppd w=6u l=7.24u b=0
