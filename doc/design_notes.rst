@@ -101,6 +101,42 @@ Mismatch of single-instance followers
    1.5 mA per emitter, near the high-injection knee, was off by 13 mV. Four
    instances per follower at 0.75 mA per emitter bring it to 48.6 to 51.2 %.
 
+Power-up
+--------
+
+Every block's bias took 15 to 30 ns to come up
+   Each block's PMOS mirror gate is pulled down by only 100 uA against up to
+   460 um2 of gate area, so for many ns after the supply ramp the levels
+   that are referred to VCC sat at VCC. With iref flowing 4 ns ahead of a
+   0.2 ns supply ramp, 77 HBTs passed 1.45 V at tt and the output driver's
+   cascodes reached 2.56 V (2.74 V at fast_hot), which failed the vce row at
+   every corner (pam4 bench, first run, before the fix). The mirrors now use
+   0.5 um channels with their diodes widened by the measured ratio, and a
+   start-up capacitor from each ib pin to vee pulls the mirror gate down
+   during the ramp, so the bias is on by the end of it. The largest Vce
+   during power-up and power-down is now 1.29 to 1.38 V over the four
+   corners (block-level power-up runs of the whole macro).
+
+Output cascode base decoupled to the wrong rail
+   The output cascode base, a level referred to VCC, was decoupled to vee
+   and lagged the supply ramp. It is now decoupled to vcc, and the capacitor
+   is 10 by 10 um, because a 30 by 30 um one held the drop after the output
+   current had collapsed at power-down and put 1.53 V on the cascodes at
+   slow_cold.
+
+Start-up capacitors sized against overdrive
+   The first start-up capacitors overdrove the mirrors two to three times and
+   drew a 213 mA supply spike. They are sized so that ib lands near its final
+   gate voltage at the end of the ramp. The output driver's one raises the
+   followers' peaking with supply excitation at slow_cold from 0.50 to 0.78
+   dB (ef bench), against the 1 dB limit.
+
+Duty trim gate capacitor
+   The duty trim gate's decoupling capacitor, tied to vcc, jumped to two
+   thirds of VCC during the ramp and put 1.54 V on the hold devices and the
+   duty DAC bits; tied to vee it held the trim nodes low for tens of ns. It
+   was removed.
+
 Testbenches
 -----------
 
@@ -110,6 +146,21 @@ Delays measured before the macro had started
    reference, so the delay read 1.8 ps and the levels were compressed to an
    RLM of 0.39. The bench now ramps the supplies in a run of its own and
    measures both delays, and runs the patterns, from operating points.
+
+Output pulses narrowed by a glitch at every clock edge
+   The first signoff run missed the trim_duty row at 8 of 20 seeds and
+   corners (worst 2.34 % at slow_hot, seed 3). At tt with seed 3 the output's
+   high pulses were 1.8 % and 2.9 % of the period narrower than its low
+   pulses in the run with the inputs straight and in the run with them
+   swapped alike, and the running output averaged -10 mV where the static
+   offset had been trimmed to 1 mV. At each clock crossing both quad halves
+   conduct and the core output's common mode moves, and mismatch turns that
+   into a differential glitch of one sign at every edge. The duty reader took
+   the straight run alone, so it read this narrowing as selection duty.
+   Path A's selection duty is now read from both runs (its window is the
+   high state in one and the low state in the other), which reads 50.5 % at
+   the code that the search chose. The straight run's figure stays printed as
+   output_pulse_error_pct. The glitch itself is not yet reduced.
 
 Duty read from medians of the samples
    The first duty reader took the two levels as the medians of the samples

@@ -95,8 +95,11 @@ run in its last column. A second review of the plan added cases S1 to S3.
      - serious
      - With VCC on and iref absent or low, every mirrored current is missing
        and the core and output tails float to about 1.7 to 2.2 V of Vce.
-     - Full iref must flow before VCC passes 1.5 V on power-up and until VCC
-       falls below 1.5 V on power-down, a rule of the port table.
+     - Full iref must flow for 4 ns before VCC passes 1.5 V on power-up and
+       until VCC falls below 1.5 V on power-down, a rule of the port table.
+       The case held for the plan and for the first cut, whose bias needed
+       15 to 30 ns to come up after the supply. Short PMOS mirrors and
+       start-up capacitors now bring it up within the 0.2 ns supply ramp.
      - The first run of the pam4 bench ramps iref up, then VCC up, then VCC
        down, then iref down, inside ``pam4.vce_max_v``.
    * - S2

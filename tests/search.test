@@ -56,6 +56,22 @@ test duty-7 {unequal levels and slow edges still read the crossing at their midp
     near [search::duty $points 0 [expr {12 * 35.7e-12}]] 0.45 0.001
 } -result 1
 
+test selection-1 {a narrowing common to both runs cancels} -body {
+    set period 35.7e-12
+    set straight [square $period 0.47 0.3 -0.3 8e-12 0.1e-12 12]
+    set swapped [square $period 0.47 0.3 -0.3 8e-12 0.1e-12 12]
+    set end [expr {12 * $period}]
+    near [search::selection_duty [search::duty $straight 0 $end] [search::duty $swapped 0 $end]] 0.5 0.001
+} -result 1
+
+test selection-2 {a selection duty of 0.55 reads 0.55, not 0.45} -body {
+    set period 35.7e-12
+    set straight [square $period 0.55 0.3 -0.3 8e-12 0.1e-12 12]
+    set swapped [square $period 0.45 0.3 -0.3 8e-12 0.1e-12 12]
+    set end [expr {12 * $period}]
+    near [search::selection_duty [search::duty $straight 0 $end] [search::duty $swapped 0 $end]] 0.55 0.001
+} -result 1
+
 test duty-3 {a flat output fails} -body {
     search::duty [lmap index [lsearch -all [lrepeat 100 x] x] {list [expr {$index * 1e-12}] 0.1}] 0 1e-10
 } -returnCodes error -match glob -result {*does not alternate*}

@@ -45,10 +45,20 @@ proc search::duty_figure {averageStraight averageSwapped} {
     return [expr {($averageStraight - $averageSwapped) / 2.0}]
 }
 
+# Selection duty of path A from the output duty of the two runs: A's window
+# is the high state with the inputs straight and the low state with them
+# swapped. The mean cancels whatever narrows the output's high state in both
+# runs alike, such as a glitch of one sign at every clock edge, which is no
+# error of the selection timing.
+proc search::selection_duty {dutyStraight dutySwapped} {
+    return [expr {($dutyStraight + 1.0 - $dutySwapped) / 2.0}]
+}
+
 # Duty cycle of the output's high state, read from its crossings of the
-# level midway between its two levels. At 28 GHz the output spends much of
-# each period on its edges, so the levels are the mean peaks of the high and
-# low intervals found by a first pass at the mean.
+# level midway between its two levels. Each level is the mean of the output
+# at the middle of its intervals, found by a first pass at the mean. Peaks
+# would carry the edges' overshoot, and with the clock running the output
+# carries a small offset of its own that the level must follow.
 proc search::duty {points from to} {
     set values {}
     foreach point $points {
@@ -65,26 +75,13 @@ proc search::duty {points from to} {
     if {[llength $edges] < 4} {
         error "search: the output does not alternate"
     }
-    set peaks [dict create rise {} fall {}]
+    set levels [dict create rise {} fall {}]
     foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
-        set extreme {}
-        foreach point $points {
-            lassign $point time value
-            if {$time < [lindex $start 0]} continue
-            if {$time > [lindex $stop 0]} break
-            if {$extreme eq {} || ([lindex $start 1] eq "rise" ? $value > $extreme : $value < $extreme)} {
-                set extreme $value
-            }
-        }
-        if {$extreme ne {}} {
-            dict lappend peaks [lindex $start 1] $extreme
-        }
+        set centre [expr {([lindex $start 0] + [lindex $stop 0]) / 2.0}]
+        dict lappend levels [lindex $start 1] [lindex [wave::sample $points [list $centre]] 0]
     }
-    set highs [dict get $peaks rise]
-    set lows [dict get $peaks fall]
-    if {[llength $highs] == 0 || [llength $lows] == 0} {
-        error "search: the output does not alternate"
-    }
+    set highs [dict get $levels rise]
+    set lows [dict get $levels fall]
     set middle [expr {([tcl::mathop::+ {*}$highs] / [llength $highs] + [tcl::mathop::+ {*}$lows] / [llength $lows]) / 2.0}]
     set edges [wave::crossings $points $middle $from $to]
     set rises [lmap edge $edges {expr {[lindex $edge 1] eq "rise" ? [lindex $edge 0] : [continue]}}]

@@ -135,7 +135,8 @@ proc trim::offset {pipe prefix code} {
 }
 
 # One duty run: the inputs at full scale, swapped halfway. Returns the half
-# difference of the two averages and the duty read from the first half.
+# difference of the two averages, the selection duty of path A from the
+# crossings of both halves, and the duty of the first half's output alone.
 proc trim::duty_run {pipe directory code} {
     variable period
     trim::set_code $pipe dcc $code
@@ -150,14 +151,18 @@ proc trim::duty_run {pipe directory code} {
     set swappedFrom [expr {$swap + 3 * $period}]
     set straight [wave::average $points $straightFrom $swap]
     set swapped [wave::average $points $swappedFrom $stop]
-    set duty [search::duty $points $straightFrom $swap]
-    return [list [search::duty_figure $straight $swapped] $duty]
+    set dutyStraight [search::duty $points $straightFrom $swap]
+    set dutySwapped [search::duty $points $swappedFrom $stop]
+    return [list [search::duty_figure $straight $swapped] \
+        [search::selection_duty $dutyStraight $dutySwapped] $dutyStraight]
 }
 
 proc trim::duty_measure {pipe directory code} {
     variable duties
-    lassign [trim::duty_run $pipe $directory $code] figure duty
+    variable pulses
+    lassign [trim::duty_run $pipe $directory $code] figure duty pulse
     dict set duties $code $duty
+    dict set pulses $code $pulse
     return $figure
 }
 
@@ -191,11 +196,13 @@ proc trim::run {directory header netlist untrimmedOnly} {
     trim::send $pipe "alter vrun dc=1"
     trim::send $pipe "alter vfull dc=1"
     variable duties [dict create]
+    variable pulses [dict create]
     lassign [search::code [list trim::duty_measure $pipe $directory]] code figure
     dict set codes dcc $code
     lappend figures code_dcc $code
     lappend figures duty_error_untrimmed_pct [format %.3f [expr {100 * abs([dict get $duties 16] - 0.5)}]]
     lappend figures duty_error_pct [format %.3f [expr {100 * abs([dict get $duties $code] - 0.5)}]]
+    lappend figures output_pulse_error_pct [format %.3f [expr {100 * abs([dict get $pulses $code] - 0.5)}]]
     set rail 0
     dict for {name value} $codes {
         if {$value == 0 || $value == 31} {

@@ -31,7 +31,7 @@ RESULTS_TABLE
 | ofsa[4:0], ofsb[4:0] | in | offset trim codes, CMOS levels to VCC, offset binary (code 16 is nearest zero) |
 | dcc[4:0] | in | duty trim code, as the offset codes |
 
-The full iref must flow before VCC rises through 1.5 V and must keep flowing until VCC has fallen below 1.5 V, because every level inside the macro is set by mirrored currents. Each termination's centre tap is held at VCC - 0.40 V through about 1 kohm, so undriven inputs are safe.
+The full iref must flow for at least 4 ns before VCC rises through 1.5 V and must keep flowing until VCC has fallen below 1.5 V, because every level inside the macro is set by mirrored currents. Each termination's centre tap is held at VCC - 0.40 V through about 1 kohm, so undriven inputs are safe.
 
 ## Use
 
