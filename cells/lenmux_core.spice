@@ -30,64 +30,112 @@ xq_quad_dummy_b2 dummy_sum_p ck_p col_b_n vee npn13G2 Nx=4
 * cell a data pair
 * no cap_cmim across the degeneration, because the offset dac and the tails put about
 * 40 fF on each split-tail node, which already lifts the gain by 1.5 dB at 60 GHz
-xq_data_a1p col_a_p ina_p ofsa_p vee npn13G2 Nx=2
-xq_data_a2p col_a_p ina_p ofsa_p vee npn13G2 Nx=2
-xq_data_a3p col_a_p ina_p ofsa_p vee npn13G2 Nx=2
-xq_data_a4p col_a_p ina_p ofsa_p vee npn13G2 Nx=2
-xq_data_a1n col_a_n ina_n ofsa_n vee npn13G2 Nx=2
-xq_data_a2n col_a_n ina_n ofsa_n vee npn13G2 Nx=2
-xq_data_a3n col_a_n ina_n ofsa_n vee npn13G2 Nx=2
-xq_data_a4n col_a_n ina_n ofsa_n vee npn13G2 Nx=2
+xq_data_a1p col_a_p ina_p ofsa_p vee npn13G2 Nx=1 ; eight single emitters a side for offset
+xq_data_a2p col_a_p ina_p ofsa_p vee npn13G2 Nx=1
+xq_data_a3p col_a_p ina_p ofsa_p vee npn13G2 Nx=1
+xq_data_a4p col_a_p ina_p ofsa_p vee npn13G2 Nx=1
+xq_data_a5p col_a_p ina_p ofsa_p vee npn13G2 Nx=1
+xq_data_a6p col_a_p ina_p ofsa_p vee npn13G2 Nx=1
+xq_data_a7p col_a_p ina_p ofsa_p vee npn13G2 Nx=1
+xq_data_a8p col_a_p ina_p ofsa_p vee npn13G2 Nx=1
+xq_data_a1n col_a_n ina_n ofsa_n vee npn13G2 Nx=1
+xq_data_a2n col_a_n ina_n ofsa_n vee npn13G2 Nx=1
+xq_data_a3n col_a_n ina_n ofsa_n vee npn13G2 Nx=1
+xq_data_a4n col_a_n ina_n ofsa_n vee npn13G2 Nx=1
+xq_data_a5n col_a_n ina_n ofsa_n vee npn13G2 Nx=1
+xq_data_a6n col_a_n ina_n ofsa_n vee npn13G2 Nx=1
+xq_data_a7n col_a_n ina_n ofsa_n vee npn13G2 Nx=1
+xq_data_a8n col_a_n ina_n ofsa_n vee npn13G2 Nx=1
 xr_deg_a ofsa_p ofsa_n vee rppd w=2u l=1.05u b=0
 
 * cell b data pair
-xq_data_b1p col_b_p inb_p ofsb_p vee npn13G2 Nx=2
-xq_data_b2p col_b_p inb_p ofsb_p vee npn13G2 Nx=2
-xq_data_b3p col_b_p inb_p ofsb_p vee npn13G2 Nx=2
-xq_data_b4p col_b_p inb_p ofsb_p vee npn13G2 Nx=2
-xq_data_b1n col_b_n inb_n ofsb_n vee npn13G2 Nx=2
-xq_data_b2n col_b_n inb_n ofsb_n vee npn13G2 Nx=2
-xq_data_b3n col_b_n inb_n ofsb_n vee npn13G2 Nx=2
-xq_data_b4n col_b_n inb_n ofsb_n vee npn13G2 Nx=2
+xq_data_b1p col_b_p inb_p ofsb_p vee npn13G2 Nx=1
+xq_data_b2p col_b_p inb_p ofsb_p vee npn13G2 Nx=1
+xq_data_b3p col_b_p inb_p ofsb_p vee npn13G2 Nx=1
+xq_data_b4p col_b_p inb_p ofsb_p vee npn13G2 Nx=1
+xq_data_b5p col_b_p inb_p ofsb_p vee npn13G2 Nx=1
+xq_data_b6p col_b_p inb_p ofsb_p vee npn13G2 Nx=1
+xq_data_b7p col_b_p inb_p ofsb_p vee npn13G2 Nx=1
+xq_data_b8p col_b_p inb_p ofsb_p vee npn13G2 Nx=1
+xq_data_b1n col_b_n inb_n ofsb_n vee npn13G2 Nx=1
+xq_data_b2n col_b_n inb_n ofsb_n vee npn13G2 Nx=1
+xq_data_b3n col_b_n inb_n ofsb_n vee npn13G2 Nx=1
+xq_data_b4n col_b_n inb_n ofsb_n vee npn13G2 Nx=1
+xq_data_b5n col_b_n inb_n ofsb_n vee npn13G2 Nx=1
+xq_data_b6n col_b_n inb_n ofsb_n vee npn13G2 Nx=1
+xq_data_b7n col_b_n inb_n ofsb_n vee npn13G2 Nx=1
+xq_data_b8n col_b_n inb_n ofsb_n vee npn13G2 Nx=1
 xr_deg_b ofsb_p ofsb_n vee rppd w=2u l=1.05u b=0
 
 * cell a split tails
-* 0.16 V of degeneration holds a 10 % area draw to 2 % of an instance's current,
+* 0.26 V of degeneration holds a 10 % area draw to 1.3 % of an instance's current,
 * and the tail still keeps 0.45 V at slow_cold
-xq_tail_a1p ofsa_p tail_bias deg_a1p vee npn13G2 Nx=2
-xq_tail_a2p ofsa_p tail_bias deg_a2p vee npn13G2 Nx=2
-xq_tail_a3p ofsa_p tail_bias deg_a3p vee npn13G2 Nx=2
-xq_tail_a4p ofsa_p tail_bias deg_a4p vee npn13G2 Nx=2
-xr_tail_a1p deg_a1p vee vee rppd w=4u l=2.2u b=0
-xr_tail_a2p deg_a2p vee vee rppd w=4u l=2.2u b=0
-xr_tail_a3p deg_a3p vee vee rppd w=4u l=2.2u b=0
-xr_tail_a4p deg_a4p vee vee rppd w=4u l=2.2u b=0
-xq_tail_a1n ofsa_n tail_bias deg_a1n vee npn13G2 Nx=2
-xq_tail_a2n ofsa_n tail_bias deg_a2n vee npn13G2 Nx=2
-xq_tail_a3n ofsa_n tail_bias deg_a3n vee npn13G2 Nx=2
-xq_tail_a4n ofsa_n tail_bias deg_a4n vee npn13G2 Nx=2
-xr_tail_a1n deg_a1n vee vee rppd w=4u l=2.2u b=0
-xr_tail_a2n deg_a2n vee vee rppd w=4u l=2.2u b=0
-xr_tail_a3n deg_a3n vee vee rppd w=4u l=2.2u b=0
-xr_tail_a4n deg_a4n vee vee rppd w=4u l=2.2u b=0
+xq_tail_a1p ofsa_p tail_bias deg_a1p vee npn13G2 Nx=1
+xq_tail_a2p ofsa_p tail_bias deg_a2p vee npn13G2 Nx=1
+xq_tail_a3p ofsa_p tail_bias deg_a3p vee npn13G2 Nx=1
+xq_tail_a4p ofsa_p tail_bias deg_a4p vee npn13G2 Nx=1
+xq_tail_a5p ofsa_p tail_bias deg_a5p vee npn13G2 Nx=1
+xq_tail_a6p ofsa_p tail_bias deg_a6p vee npn13G2 Nx=1
+xq_tail_a7p ofsa_p tail_bias deg_a7p vee npn13G2 Nx=1
+xq_tail_a8p ofsa_p tail_bias deg_a8p vee npn13G2 Nx=1
+xr_tail_a1p deg_a1p vee vee rppd w=2u l=3.59u b=0
+xr_tail_a2p deg_a2p vee vee rppd w=2u l=3.59u b=0
+xr_tail_a3p deg_a3p vee vee rppd w=2u l=3.59u b=0
+xr_tail_a4p deg_a4p vee vee rppd w=2u l=3.59u b=0
+xr_tail_a5p deg_a5p vee vee rppd w=2u l=3.59u b=0
+xr_tail_a6p deg_a6p vee vee rppd w=2u l=3.59u b=0
+xr_tail_a7p deg_a7p vee vee rppd w=2u l=3.59u b=0
+xr_tail_a8p deg_a8p vee vee rppd w=2u l=3.59u b=0
+xq_tail_a1n ofsa_n tail_bias deg_a1n vee npn13G2 Nx=1
+xq_tail_a2n ofsa_n tail_bias deg_a2n vee npn13G2 Nx=1
+xq_tail_a3n ofsa_n tail_bias deg_a3n vee npn13G2 Nx=1
+xq_tail_a4n ofsa_n tail_bias deg_a4n vee npn13G2 Nx=1
+xq_tail_a5n ofsa_n tail_bias deg_a5n vee npn13G2 Nx=1
+xq_tail_a6n ofsa_n tail_bias deg_a6n vee npn13G2 Nx=1
+xq_tail_a7n ofsa_n tail_bias deg_a7n vee npn13G2 Nx=1
+xq_tail_a8n ofsa_n tail_bias deg_a8n vee npn13G2 Nx=1
+xr_tail_a1n deg_a1n vee vee rppd w=2u l=3.59u b=0
+xr_tail_a2n deg_a2n vee vee rppd w=2u l=3.59u b=0
+xr_tail_a3n deg_a3n vee vee rppd w=2u l=3.59u b=0
+xr_tail_a4n deg_a4n vee vee rppd w=2u l=3.59u b=0
+xr_tail_a5n deg_a5n vee vee rppd w=2u l=3.59u b=0
+xr_tail_a6n deg_a6n vee vee rppd w=2u l=3.59u b=0
+xr_tail_a7n deg_a7n vee vee rppd w=2u l=3.59u b=0
+xr_tail_a8n deg_a8n vee vee rppd w=2u l=3.59u b=0
 
 * cell b split tails
-xq_tail_b1p ofsb_p tail_bias deg_b1p vee npn13G2 Nx=2
-xq_tail_b2p ofsb_p tail_bias deg_b2p vee npn13G2 Nx=2
-xq_tail_b3p ofsb_p tail_bias deg_b3p vee npn13G2 Nx=2
-xq_tail_b4p ofsb_p tail_bias deg_b4p vee npn13G2 Nx=2
-xr_tail_b1p deg_b1p vee vee rppd w=4u l=2.2u b=0
-xr_tail_b2p deg_b2p vee vee rppd w=4u l=2.2u b=0
-xr_tail_b3p deg_b3p vee vee rppd w=4u l=2.2u b=0
-xr_tail_b4p deg_b4p vee vee rppd w=4u l=2.2u b=0
-xq_tail_b1n ofsb_n tail_bias deg_b1n vee npn13G2 Nx=2
-xq_tail_b2n ofsb_n tail_bias deg_b2n vee npn13G2 Nx=2
-xq_tail_b3n ofsb_n tail_bias deg_b3n vee npn13G2 Nx=2
-xq_tail_b4n ofsb_n tail_bias deg_b4n vee npn13G2 Nx=2
-xr_tail_b1n deg_b1n vee vee rppd w=4u l=2.2u b=0
-xr_tail_b2n deg_b2n vee vee rppd w=4u l=2.2u b=0
-xr_tail_b3n deg_b3n vee vee rppd w=4u l=2.2u b=0
-xr_tail_b4n deg_b4n vee vee rppd w=4u l=2.2u b=0
+xq_tail_b1p ofsb_p tail_bias deg_b1p vee npn13G2 Nx=1
+xq_tail_b2p ofsb_p tail_bias deg_b2p vee npn13G2 Nx=1
+xq_tail_b3p ofsb_p tail_bias deg_b3p vee npn13G2 Nx=1
+xq_tail_b4p ofsb_p tail_bias deg_b4p vee npn13G2 Nx=1
+xq_tail_b5p ofsb_p tail_bias deg_b5p vee npn13G2 Nx=1
+xq_tail_b6p ofsb_p tail_bias deg_b6p vee npn13G2 Nx=1
+xq_tail_b7p ofsb_p tail_bias deg_b7p vee npn13G2 Nx=1
+xq_tail_b8p ofsb_p tail_bias deg_b8p vee npn13G2 Nx=1
+xr_tail_b1p deg_b1p vee vee rppd w=2u l=3.59u b=0
+xr_tail_b2p deg_b2p vee vee rppd w=2u l=3.59u b=0
+xr_tail_b3p deg_b3p vee vee rppd w=2u l=3.59u b=0
+xr_tail_b4p deg_b4p vee vee rppd w=2u l=3.59u b=0
+xr_tail_b5p deg_b5p vee vee rppd w=2u l=3.59u b=0
+xr_tail_b6p deg_b6p vee vee rppd w=2u l=3.59u b=0
+xr_tail_b7p deg_b7p vee vee rppd w=2u l=3.59u b=0
+xr_tail_b8p deg_b8p vee vee rppd w=2u l=3.59u b=0
+xq_tail_b1n ofsb_n tail_bias deg_b1n vee npn13G2 Nx=1
+xq_tail_b2n ofsb_n tail_bias deg_b2n vee npn13G2 Nx=1
+xq_tail_b3n ofsb_n tail_bias deg_b3n vee npn13G2 Nx=1
+xq_tail_b4n ofsb_n tail_bias deg_b4n vee npn13G2 Nx=1
+xq_tail_b5n ofsb_n tail_bias deg_b5n vee npn13G2 Nx=1
+xq_tail_b6n ofsb_n tail_bias deg_b6n vee npn13G2 Nx=1
+xq_tail_b7n ofsb_n tail_bias deg_b7n vee npn13G2 Nx=1
+xq_tail_b8n ofsb_n tail_bias deg_b8n vee npn13G2 Nx=1
+xr_tail_b1n deg_b1n vee vee rppd w=2u l=3.59u b=0
+xr_tail_b2n deg_b2n vee vee rppd w=2u l=3.59u b=0
+xr_tail_b3n deg_b3n vee vee rppd w=2u l=3.59u b=0
+xr_tail_b4n deg_b4n vee vee rppd w=2u l=3.59u b=0
+xr_tail_b5n deg_b5n vee vee rppd w=2u l=3.59u b=0
+xr_tail_b6n deg_b6n vee vee rppd w=2u l=3.59u b=0
+xr_tail_b7n deg_b7n vee vee rppd w=2u l=3.59u b=0
+xr_tail_b8n deg_b8n vee vee rppd w=2u l=3.59u b=0
 
 * bias input mirror
 * short channels keep the gate area small enough for the 100 ua from the pin, and the
@@ -100,9 +148,9 @@ xm_bias_tail tail_bias ib vcc vcc sg13_hv_pmos w=100u l=0.5u ng=10 as=22p ad=19p
 xm_bias_gate casc_gate ib vcc vcc sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * tail reference
-* replica of one tail instance at 1 mA, so the tail base currents cost only 2 to 5 %
+* replica of two tail instances at 1 mA, so the tail base currents cost only 2 to 5 %
 xq_tail_ref tail_bias tail_bias deg_ref vee npn13G2 Nx=2
-xr_tail_ref deg_ref vee vee rppd w=4u l=2.2u b=0
+xr_tail_ref deg_ref vee vee rppd w=4u l=3.59u b=0
 xc_tail_ref tail_bias vee cap_cmim w=5u l=5u ; small, so tail_bias keeps pace with the supply ramp
 
 * nmos cascode gate
@@ -118,7 +166,7 @@ xc_gate casc_gate vee cap_cmim w=10u l=10u
 xr_casc_base vcc casc_base vee rppd w=2u l=2.06u b=0
 xm_casc_sink casc_base casc_gate sink vee sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xq_casc_sink sink tail_bias deg_sink vee npn13G2 Nx=1
-xr_casc_sink deg_sink vee vee rppd w=2u l=2.21u b=0
+xr_casc_sink deg_sink vee vee rppd w=2u l=3.6u b=0
 xc_casc_base vcc casc_base cap_cmim w=30u l=30u
 
 * wire loads

@@ -7,15 +7,15 @@ xm_diode_ib ib ib vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=12p ad=6p ps=22.4u pd=
 xc_start ib vee cap_cmim w=4u l=4u
 xm_mirror_ref ref ib vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=18p ad=12p ps=24.4u pd=4.8u
 xq_ref ref ref ref_e vee npn13G2 Nx=1
-xr_ref ref_e vee vee rppd w=2u l=10.5u b=0
+xr_ref ref_e vee vee rppd w=2u l=17.85u b=0
 
 * cascode gate
 * gcas has no cap beyond the cascode gates, so it follows its sink within a few hundred
 * ps of the supply ramp
-xr_gcas vcc gcas vee rppd w=1u l=11.4u b=0
+xr_gcas vcc gcas vee rppd w=1u l=7.98u b=0
 xm_diode_gcas gcas gcas gcas_m vee sg13_hv_nmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
 xq_gcas gcas_m ref gcas_e vee npn13G2 Nx=1
-xr_gcas_e gcas_e vee vee rppd w=2u l=10.5u b=0
+xr_gcas_e gcas_e vee vee rppd w=2u l=17.85u b=0
 
 * input termination
 xr_term_p in_p ctr vee rppd w=6u l=0.885u b=0
@@ -32,7 +32,7 @@ xr_tap_ctr tap ctr vee rppd w=1u l=3.58u b=0
 xc_tap vcc tap cap_cmim w=10u l=10u
 xm_casc_tap tap gcas tap_m vee sg13_hv_nmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
 xq_tap tap_m ref tap_e vee npn13G2 Nx=1
-xr_tap_e tap_e vee vee rppd w=2u l=10.5u b=0
+xr_tap_e tap_e vee vee rppd w=2u l=17.85u b=0
 
 * followers
 xr_col_p vcc col_p vee rppd w=8u l=0.885u b=0
@@ -50,8 +50,8 @@ xq_ef_n4 col_n in_n ef_n vee npn13G2 Nx=2
 * xr_shift_comp makes the bypassed shift a compensated divider. without it the
 * bypass and the core's base capacitance leave a step of a few percent in the gain
 * above 1 GHz that settles over tens of picoseconds.
-xr_shift_p ef_p out_p vee rppd w=8u l=1.35u b=0
-xr_shift_n ef_n out_n vee rppd w=8u l=1.35u b=0
+xr_shift_p ef_p out_p vee rppd w=16u l=2.97u b=0 ; wide for matching
+xr_shift_n ef_n out_n vee rppd w=16u l=2.97u b=0 ; wide for matching
 xc_shift_p ef_p out_p cap_cmim w=35u l=35u
 xc_shift_n ef_n out_n cap_cmim w=35u l=35u
 xr_shift_comp out_p out_n vee rppd w=1u l=13.35u b=0
@@ -59,6 +59,7 @@ xc_w_out_p out_p vee cparasitic c=10f ; to the core data bases, about 100 um
 xc_w_out_n out_n vee cparasitic c=10f ; to the core data bases, about 100 um
 
 * follower sources
+* 0.4 V of emitter degeneration keeps a source mismatch to a small part of the shift
 xm_casc_ef_p out_p gcas src_p vee sg13_hv_nmos w=40u l=0.45u ng=8 as=15p ad=12p ps=16u pd=4.8u ; wide for drain headroom at slow_cold
 xm_casc_ef_n out_n gcas src_n vee sg13_hv_nmos w=40u l=0.45u ng=8 as=15p ad=12p ps=16u pd=4.8u ; wide for drain headroom at slow_cold
 xq_src_p1 src_p ref src_p1 vee npn13G2 Nx=2
@@ -69,13 +70,13 @@ xq_src_n1 src_n ref src_n1 vee npn13G2 Nx=2
 xq_src_n2 src_n ref src_n2 vee npn13G2 Nx=2
 xq_src_n3 src_n ref src_n3 vee npn13G2 Nx=2
 xq_src_n4 src_n ref src_n4 vee npn13G2 Nx=2
-xr_src_p1 src_p1 vee vee rppd w=3u l=2.44u b=0
-xr_src_p2 src_p2 vee vee rppd w=3u l=2.44u b=0
-xr_src_p3 src_p3 vee vee rppd w=3u l=2.44u b=0
-xr_src_p4 src_p4 vee vee rppd w=3u l=2.44u b=0
-xr_src_n1 src_n1 vee vee rppd w=3u l=2.44u b=0
-xr_src_n2 src_n2 vee vee rppd w=3u l=2.44u b=0
-xr_src_n3 src_n3 vee vee rppd w=3u l=2.44u b=0
-xr_src_n4 src_n4 vee vee rppd w=3u l=2.44u b=0
+xr_src_p1 src_p1 vee vee rppd w=4u l=6.1u b=0
+xr_src_p2 src_p2 vee vee rppd w=4u l=6.1u b=0
+xr_src_p3 src_p3 vee vee rppd w=4u l=6.1u b=0
+xr_src_p4 src_p4 vee vee rppd w=4u l=6.1u b=0
+xr_src_n1 src_n1 vee vee rppd w=4u l=6.1u b=0
+xr_src_n2 src_n2 vee vee rppd w=4u l=6.1u b=0
+xr_src_n3 src_n3 vee vee rppd w=4u l=6.1u b=0
+xr_src_n4 src_n4 vee vee rppd w=4u l=6.1u b=0
 
 .ends lenmux_inbuf

@@ -9,19 +9,19 @@ xm_diode_ib ib ib vcc vcc sg13_hv_pmos w=10.17u l=0.5u ng=1 as=3.4578p ad=3.4578
 xc_start ib vee cap_cmim w=6.5u l=6.5u
 xm_mirror_ref ref ib vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xq_ref ref ref ref_e vee npn13G2 Nx=1
-xr_ref ref_e vee vee rppd w=2u l=14.4u b=0
+xr_ref ref_e vee vee rppd w=2u l=23.8u b=0 ; 0.58 V, for the follower sources
 xm_mirror_tail ref_tail ib vcc vcc sg13_hv_pmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
 xq_ref_tail ref_tail ref_tail ref_tail_e vee npn13G2 Nx=1 ; same emitter density as the tails
-xr_ref_tail ref_tail_e vee vee rppd w=4u l=2.16u b=0
+xr_ref_tail ref_tail_e vee vee rppd w=4u l=3.22u b=0
 
 * cascode gate
 * gcas has no cap beyond the cascode gates. it must follow its sink within a few
 * hundred ps of the supply ramp, because the level shift it enables holds the output
 * tails under 1.5 V at power-up.
-xr_gcas vcc gcas vee rppd w=1u l=9.35u b=0
+xr_gcas vcc gcas vee rppd w=1u l=4.5u b=0 ; only 0.32 V, so the sources keep 0.5 V at slow_cold
 xm_diode_gcas gcas gcas gcas_m vee sg13_hv_nmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
 xq_gcas gcas_m ref gcas_e vee npn13G2 Nx=1
-xr_gcas_e gcas_e vee vee rppd w=2u l=14.4u b=0
+xr_gcas_e gcas_e vee vee rppd w=2u l=23.8u b=0
 
 * output cascode base
 * cb is decoupled to vcc, and only lightly. tied to vee it lags a rising supply and
@@ -31,68 +31,108 @@ xr_cb vcc cb vee rppd w=2u l=4.73u b=0 ; sets the output pair vce
 xc_cb cb vcc cap_cmim w=10u l=10u
 xm_casc_cb cb gcas cb_m vee sg13_hv_nmos w=10u l=0.45u ng=2 as=4.5p ad=3p ps=12.4u pd=1.2u
 xq_sink_cb cb_m ref cb_e vee npn13G2 Nx=2
-xr_sink_cb cb_e vee vee rppd w=6u l=7.24u b=0
+xr_sink_cb cb_e vee vee rppd w=6u l=12.48u b=0
 
 * followers
-xq_ef_p1 vcc in_p ef_p vee npn13G2 Nx=2
-xq_ef_p2 vcc in_p ef_p vee npn13G2 Nx=2
-xq_ef_p3 vcc in_p ef_p vee npn13G2 Nx=2
-xq_ef_p4 vcc in_p ef_p vee npn13G2 Nx=2
-xq_ef_n1 vcc in_n ef_n vee npn13G2 Nx=2
-xq_ef_n2 vcc in_n ef_n vee npn13G2 Nx=2
-xq_ef_n3 vcc in_n ef_n vee npn13G2 Nx=2
-xq_ef_n4 vcc in_n ef_n vee npn13G2 Nx=2
+xq_ef_p1 vcc in_p ef_p vee npn13G2 Nx=1 ; eight single emitters a side for offset
+xq_ef_p2 vcc in_p ef_p vee npn13G2 Nx=1
+xq_ef_p3 vcc in_p ef_p vee npn13G2 Nx=1
+xq_ef_p4 vcc in_p ef_p vee npn13G2 Nx=1
+xq_ef_p5 vcc in_p ef_p vee npn13G2 Nx=1
+xq_ef_p6 vcc in_p ef_p vee npn13G2 Nx=1
+xq_ef_p7 vcc in_p ef_p vee npn13G2 Nx=1
+xq_ef_p8 vcc in_p ef_p vee npn13G2 Nx=1
+xq_ef_n1 vcc in_n ef_n vee npn13G2 Nx=1
+xq_ef_n2 vcc in_n ef_n vee npn13G2 Nx=1
+xq_ef_n3 vcc in_n ef_n vee npn13G2 Nx=1
+xq_ef_n4 vcc in_n ef_n vee npn13G2 Nx=1
+xq_ef_n5 vcc in_n ef_n vee npn13G2 Nx=1
+xq_ef_n6 vcc in_n ef_n vee npn13G2 Nx=1
+xq_ef_n7 vcc in_n ef_n vee npn13G2 Nx=1
+xq_ef_n8 vcc in_n ef_n vee npn13G2 Nx=1
 xc_w_in_p in_p vee cparasitic c=10f ; from the core loads, about 100 um
 xc_w_in_n in_n vee cparasitic c=10f ; from the core loads, about 100 um
 
 * level shift
 * xr_shift_comp makes the bypassed shift a compensated divider, which keeps the gain
 * flat above 1 GHz instead of stepping down by the bypass to base capacitance ratio.
-xr_shift_p ef_p base_p vee rppd w=16u l=5.58u b=0
-xr_shift_n ef_n base_n vee rppd w=16u l=5.58u b=0
+xr_shift_p ef_p base_p vee rppd w=16u l=4.6u b=0
+xr_shift_n ef_n base_n vee rppd w=16u l=4.6u b=0
 xc_shift_p ef_p base_p cap_cmim w=30u l=30u
 xc_shift_n ef_n base_n cap_cmim w=30u l=30u
-xr_shift_comp base_p base_n vee rppd w=1u l=10.2u b=0
+xr_shift_comp base_p base_n vee rppd w=1u l=8.4u b=0
 
 * follower sources
-* any source mismatch appears as offset ahead of a gain of three, hence the 0.33 V
-* of emitter degeneration.
-xm_casc_ef_p base_p gcas src_p vee sg13_hv_nmos w=40u l=0.45u ng=8 as=15p ad=12p ps=16u pd=4.8u ; wide for drain headroom at slow_cold
-xm_casc_ef_n base_n gcas src_n vee sg13_hv_nmos w=40u l=0.45u ng=8 as=15p ad=12p ps=16u pd=4.8u ; wide for drain headroom at slow_cold
-xq_src_p1 src_p ref src_p1 vee npn13G2 Nx=2
-xq_src_p2 src_p ref src_p2 vee npn13G2 Nx=2
-xq_src_p3 src_p ref src_p3 vee npn13G2 Nx=2
-xq_src_p4 src_p ref src_p4 vee npn13G2 Nx=2
-xq_src_n1 src_n ref src_n1 vee npn13G2 Nx=2
-xq_src_n2 src_n ref src_n2 vee npn13G2 Nx=2
-xq_src_n3 src_n ref src_n3 vee npn13G2 Nx=2
-xq_src_n4 src_n ref src_n4 vee npn13G2 Nx=2
-xr_src_p1 src_p1 vee vee rppd w=6u l=7.24u b=0
-xr_src_p2 src_p2 vee vee rppd w=6u l=7.24u b=0
-xr_src_p3 src_p3 vee vee rppd w=6u l=7.24u b=0
-xr_src_p4 src_p4 vee vee rppd w=6u l=7.24u b=0
-xr_src_n1 src_n1 vee vee rppd w=6u l=7.24u b=0
-xr_src_n2 src_n2 vee vee rppd w=6u l=7.24u b=0
-xr_src_n3 src_n3 vee vee rppd w=6u l=7.24u b=0
-xr_src_n4 src_n4 vee vee rppd w=6u l=7.24u b=0
+* a source mismatch shifts the pair base ahead of a gain of three. eight instances a
+* side and 0.55 V of emitter degeneration hold it to about 3.5 mV at the output.
+xm_casc_ef_p base_p gcas src_p vee sg13_hv_nmos w=40u l=0.45u ng=8 as=15p ad=12p ps=16u pd=4.8u ; no wider, its drain loads the pair base
+xm_casc_ef_n base_n gcas src_n vee sg13_hv_nmos w=40u l=0.45u ng=8 as=15p ad=12p ps=16u pd=4.8u ; no wider, its drain loads the pair base
+xq_src_p1 src_p ref src_p1 vee npn13G2 Nx=1
+xq_src_p2 src_p ref src_p2 vee npn13G2 Nx=1
+xq_src_p3 src_p ref src_p3 vee npn13G2 Nx=1
+xq_src_p4 src_p ref src_p4 vee npn13G2 Nx=1
+xq_src_p5 src_p ref src_p5 vee npn13G2 Nx=1
+xq_src_p6 src_p ref src_p6 vee npn13G2 Nx=1
+xq_src_p7 src_p ref src_p7 vee npn13G2 Nx=1
+xq_src_p8 src_p ref src_p8 vee npn13G2 Nx=1
+xq_src_n1 src_n ref src_n1 vee npn13G2 Nx=1
+xq_src_n2 src_n ref src_n2 vee npn13G2 Nx=1
+xq_src_n3 src_n ref src_n3 vee npn13G2 Nx=1
+xq_src_n4 src_n ref src_n4 vee npn13G2 Nx=1
+xq_src_n5 src_n ref src_n5 vee npn13G2 Nx=1
+xq_src_n6 src_n ref src_n6 vee npn13G2 Nx=1
+xq_src_n7 src_n ref src_n7 vee npn13G2 Nx=1
+xq_src_n8 src_n ref src_n8 vee npn13G2 Nx=1
+xr_src_p1 src_p1 vee vee rppd w=4u l=16.73u b=0
+xr_src_p2 src_p2 vee vee rppd w=4u l=16.73u b=0
+xr_src_p3 src_p3 vee vee rppd w=4u l=16.73u b=0
+xr_src_p4 src_p4 vee vee rppd w=4u l=16.73u b=0
+xr_src_p5 src_p5 vee vee rppd w=4u l=16.73u b=0
+xr_src_p6 src_p6 vee vee rppd w=4u l=16.73u b=0
+xr_src_p7 src_p7 vee vee rppd w=4u l=16.73u b=0
+xr_src_p8 src_p8 vee vee rppd w=4u l=16.73u b=0
+xr_src_n1 src_n1 vee vee rppd w=4u l=16.73u b=0
+xr_src_n2 src_n2 vee vee rppd w=4u l=16.73u b=0
+xr_src_n3 src_n3 vee vee rppd w=4u l=16.73u b=0
+xr_src_n4 src_n4 vee vee rppd w=4u l=16.73u b=0
+xr_src_n5 src_n5 vee vee rppd w=4u l=16.73u b=0
+xr_src_n6 src_n6 vee vee rppd w=4u l=16.73u b=0
+xr_src_n7 src_n7 vee vee rppd w=4u l=16.73u b=0
+xr_src_n8 src_n8 vee vee rppd w=4u l=16.73u b=0
 
 * output pair
-xq_pair_p1 col_p base_p tail_p vee npn13G2 Nx=2 ; eight instances for offset, 1.06 mA per emitter
-xq_pair_p2 col_p base_p tail_p vee npn13G2 Nx=2
-xq_pair_p3 col_p base_p tail_p vee npn13G2 Nx=2
-xq_pair_p4 col_p base_p tail_p vee npn13G2 Nx=2
-xq_pair_p5 col_p base_p tail_p vee npn13G2 Nx=2
-xq_pair_p6 col_p base_p tail_p vee npn13G2 Nx=2
-xq_pair_p7 col_p base_p tail_p vee npn13G2 Nx=2
-xq_pair_p8 col_p base_p tail_p vee npn13G2 Nx=2
-xq_pair_n1 col_n base_n tail_n vee npn13G2 Nx=2
-xq_pair_n2 col_n base_n tail_n vee npn13G2 Nx=2
-xq_pair_n3 col_n base_n tail_n vee npn13G2 Nx=2
-xq_pair_n4 col_n base_n tail_n vee npn13G2 Nx=2
-xq_pair_n5 col_n base_n tail_n vee npn13G2 Nx=2
-xq_pair_n6 col_n base_n tail_n vee npn13G2 Nx=2
-xq_pair_n7 col_n base_n tail_n vee npn13G2 Nx=2
-xq_pair_n8 col_n base_n tail_n vee npn13G2 Nx=2
+xq_pair_p1 col_p base_p tail_p vee npn13G2 Nx=1 ; sixteen instances for offset, 1.06 mA per emitter
+xq_pair_p2 col_p base_p tail_p vee npn13G2 Nx=1
+xq_pair_p3 col_p base_p tail_p vee npn13G2 Nx=1
+xq_pair_p4 col_p base_p tail_p vee npn13G2 Nx=1
+xq_pair_p5 col_p base_p tail_p vee npn13G2 Nx=1
+xq_pair_p6 col_p base_p tail_p vee npn13G2 Nx=1
+xq_pair_p7 col_p base_p tail_p vee npn13G2 Nx=1
+xq_pair_p8 col_p base_p tail_p vee npn13G2 Nx=1
+xq_pair_p9 col_p base_p tail_p vee npn13G2 Nx=1
+xq_pair_p10 col_p base_p tail_p vee npn13G2 Nx=1
+xq_pair_p11 col_p base_p tail_p vee npn13G2 Nx=1
+xq_pair_p12 col_p base_p tail_p vee npn13G2 Nx=1
+xq_pair_p13 col_p base_p tail_p vee npn13G2 Nx=1
+xq_pair_p14 col_p base_p tail_p vee npn13G2 Nx=1
+xq_pair_p15 col_p base_p tail_p vee npn13G2 Nx=1
+xq_pair_p16 col_p base_p tail_p vee npn13G2 Nx=1
+xq_pair_n1 col_n base_n tail_n vee npn13G2 Nx=1
+xq_pair_n2 col_n base_n tail_n vee npn13G2 Nx=1
+xq_pair_n3 col_n base_n tail_n vee npn13G2 Nx=1
+xq_pair_n4 col_n base_n tail_n vee npn13G2 Nx=1
+xq_pair_n5 col_n base_n tail_n vee npn13G2 Nx=1
+xq_pair_n6 col_n base_n tail_n vee npn13G2 Nx=1
+xq_pair_n7 col_n base_n tail_n vee npn13G2 Nx=1
+xq_pair_n8 col_n base_n tail_n vee npn13G2 Nx=1
+xq_pair_n9 col_n base_n tail_n vee npn13G2 Nx=1
+xq_pair_n10 col_n base_n tail_n vee npn13G2 Nx=1
+xq_pair_n11 col_n base_n tail_n vee npn13G2 Nx=1
+xq_pair_n12 col_n base_n tail_n vee npn13G2 Nx=1
+xq_pair_n13 col_n base_n tail_n vee npn13G2 Nx=1
+xq_pair_n14 col_n base_n tail_n vee npn13G2 Nx=1
+xq_pair_n15 col_n base_n tail_n vee npn13G2 Nx=1
+xq_pair_n16 col_n base_n tail_n vee npn13G2 Nx=1
 xr_deg tail_p tail_n vee rppd w=40u l=0.82u b=0
 xc_deg tail_p tail_n cap_cmim w=16u l=16u
 
@@ -105,14 +145,14 @@ xq_tail_n1 tail_n ref_tail tail_n1 vee npn13G2 Nx=4
 xq_tail_n2 tail_n ref_tail tail_n2 vee npn13G2 Nx=4
 xq_tail_n3 tail_n ref_tail tail_n3 vee npn13G2 Nx=4
 xq_tail_n4 tail_n ref_tail tail_n4 vee npn13G2 Nx=4
-xr_tail_p1 tail_p1 vee vee rppd w=8u l=0.81u b=0
-xr_tail_p2 tail_p2 vee vee rppd w=8u l=0.81u b=0
-xr_tail_p3 tail_p3 vee vee rppd w=8u l=0.81u b=0
-xr_tail_p4 tail_p4 vee vee rppd w=8u l=0.81u b=0
-xr_tail_n1 tail_n1 vee vee rppd w=8u l=0.81u b=0
-xr_tail_n2 tail_n2 vee vee rppd w=8u l=0.81u b=0
-xr_tail_n3 tail_n3 vee vee rppd w=8u l=0.81u b=0
-xr_tail_n4 tail_n4 vee vee rppd w=8u l=0.81u b=0
+xr_tail_p1 tail_p1 vee vee rppd w=8u l=1.3u b=0
+xr_tail_p2 tail_p2 vee vee rppd w=8u l=1.3u b=0
+xr_tail_p3 tail_p3 vee vee rppd w=8u l=1.3u b=0
+xr_tail_p4 tail_p4 vee vee rppd w=8u l=1.3u b=0
+xr_tail_n1 tail_n1 vee vee rppd w=8u l=1.3u b=0
+xr_tail_n2 tail_n2 vee vee rppd w=8u l=1.3u b=0
+xr_tail_n3 tail_n3 vee vee rppd w=8u l=1.3u b=0
+xr_tail_n4 tail_n4 vee vee rppd w=8u l=1.3u b=0
 
 * cascodes and back-termination
 * the cascode collectors cross over to make the driver non-inverting.
