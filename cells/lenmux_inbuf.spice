@@ -8,6 +8,11 @@ xc_start ib vee cap_cmim w=4u l=4u
 xm_mirror_ref ref ib vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=18p ad=12p ps=24.4u pd=4.8u
 xq_ref ref ref ref_e vee npn13G2 Nx=1
 xr_ref ref_e vee vee rppd w=2u l=17.85u b=0
+* xc_kick_ref lifts ref with a fast supply ramp, so that its sinks conduct before
+* gcas has risen. without it they see up to 1.42 V at slow_cold. it must stay this
+* small, because it also drops ref at power-down while gcas lags, and four times
+* the area takes the sinks to nearly 1.5 V at fast_hot.
+xc_kick_ref ref vcc cap_cmim w=2u l=2u
 
 * cascode gate
 * gcas has no cap beyond the cascode gates, so it follows its sink within a few hundred

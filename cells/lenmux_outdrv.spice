@@ -10,8 +10,17 @@ xc_start ib vee cap_cmim w=6.5u l=6.5u
 xm_mirror_ref ref ib vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xq_ref ref ref ref_e vee npn13G2 Nx=1
 xr_ref ref_e vee vee rppd w=2u l=23.8u b=0 ; 0.58 V, for the follower sources
+* xc_kick_ref lifts ref with a fast supply ramp, so that its sinks conduct before
+* gcas has risen. without it they see up to 1.46 V at slow_cold. it must stay this
+* small, because it also drops ref at power-down while gcas lags, and four times
+* the area takes the sinks to nearly 1.5 V at fast_hot.
+xc_kick_ref ref vcc cap_cmim w=2u l=2u
 xm_mirror_tail ref_tail ib vcc vcc sg13_hv_pmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
 xq_ref_tail ref_tail ref_tail ref_tail_e vee npn13G2 Nx=1 ; same emitter density as the tails
+* xc_ref_tail lets the tail current follow fast supply ripple. without it the
+* follower's response to supply ripple peaks by 1 dB at slow_cold, because the
+* ripple at the core output dips near 40 GHz while the tail capacitance does not.
+xc_ref_tail ref_tail vcc cap_cmim w=7u l=7u
 xr_ref_tail ref_tail_e vee vee rppd w=4u l=3.22u b=0
 
 * cascode gate
