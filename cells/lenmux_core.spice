@@ -68,8 +68,8 @@ xq_data_b8n col_b_n inb_n ofsb_n vee npn13G2 Nx=1
 xr_deg_b ofsb_p ofsb_n vee rppd w=2u l=1.05u b=0
 
 * cell a split tails
-* 0.26 V of degeneration holds a 10 % area draw to 1.3 % of an instance's current,
-* and the tail still keeps 0.45 V at slow_cold
+* 0.25 V of degeneration holds a 10 % area draw to about 1.4 % of an instance's
+* current, and the tail still keeps 0.45 V at slow_cold
 xq_tail_a1p ofsa_p tail_bias deg_a1p vee npn13G2 Nx=1
 xq_tail_a2p ofsa_p tail_bias deg_a2p vee npn13G2 Nx=1
 xq_tail_a3p ofsa_p tail_bias deg_a3p vee npn13G2 Nx=1

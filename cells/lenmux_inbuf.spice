@@ -17,7 +17,7 @@ xc_kick_ref ref vcc cap_cmim w=2u l=2u
 * cascode gate
 * gcas has no cap beyond the cascode gates, so it follows its sink within a few hundred
 * ps of the supply ramp
-xr_gcas vcc gcas vee rppd w=1u l=7.98u b=0
+xr_gcas vcc gcas vee rppd w=1u l=7.98u b=0 ; 0.4 V, so the sources keep 0.5 V at slow_cold
 xm_diode_gcas gcas gcas gcas_m vee sg13_hv_nmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
 xq_gcas gcas_m ref gcas_e vee npn13G2 Nx=1
 xr_gcas_e gcas_e vee vee rppd w=2u l=17.85u b=0

@@ -17,17 +17,18 @@ xr_ref ref_e vee vee rppd w=2u l=23.8u b=0 ; 0.58 V, for the follower sources
 xc_kick_ref ref vcc cap_cmim w=2u l=2u
 xm_mirror_tail ref_tail ib vcc vcc sg13_hv_pmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
 xq_ref_tail ref_tail ref_tail ref_tail_e vee npn13G2 Nx=1 ; same emitter density as the tails
-* xc_ref_tail lets the tail current follow fast supply ripple. without it the
-* follower's response to supply ripple peaks by 1 dB at slow_cold, because the
-* ripple at the core output dips near 40 GHz while the tail capacitance does not.
-xc_ref_tail ref_tail vcc cap_cmim w=7u l=7u
 xr_ref_tail ref_tail_e vee vee rppd w=4u l=3.22u b=0
+* xc_ref_tail lets the tail current follow fast supply ripple. without it the
+* follower's response to supply ripple peaks by 1 dB at slow_cold, where the ripple
+* at the core output dips near 40 GHz. 6 to 8 um keep that response flat at every
+* corner, and 14 um peaks again.
+xc_ref_tail ref_tail vcc cap_cmim w=7u l=7u
 
 * cascode gate
 * gcas has no cap beyond the cascode gates. it must follow its sink within a few
 * hundred ps of the supply ramp, because the level shift it enables holds the output
 * tails under 1.5 V at power-up.
-xr_gcas vcc gcas vee rppd w=1u l=4.5u b=0 ; only 0.32 V, so the sources keep 0.5 V at slow_cold
+xr_gcas vcc gcas vee rppd w=1u l=4.5u b=0 ; only 0.23 V, so the sources keep 0.5 V at slow_cold
 xm_diode_gcas gcas gcas gcas_m vee sg13_hv_nmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
 xq_gcas gcas_m ref gcas_e vee npn13G2 Nx=1
 xr_gcas_e gcas_e vee vee rppd w=2u l=23.8u b=0

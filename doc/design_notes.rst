@@ -101,6 +101,37 @@ Mismatch of single-instance followers
    1.5 mA per emitter, near the high-injection knee, was off by 13 mV. Four
    instances per follower at 0.75 mA per emitter bring it to 48.6 to 51.2 %.
 
+Untrimmed path offset
+---------------------
+
+Untrimmed offset larger than the offset DAC's range
+   The first integrated macro had sigma 20.3 mV (path A) and 23.4 mV (path B)
+   at the output over 30 seeds at tt, largest 46 mV (``make offsets``,
+   before the fix), against a DAC range of plus or minus 45 mV, and the
+   first signoff run ended one trim at code 31 (slow_hot, seed 4, 3.26 mV
+   left). Moving one instance of each matched group by one sigma gave the
+   group shares: output followers, follower sources and pair near 9 to
+   10 mV each, core split tails 7.5 mV. The output followers, output pair
+   and core data pairs are now eight or sixteen single-emitter instances a
+   side at the same current density, the output follower sources and core
+   split tails have 0.55 V and 0.25 V of degeneration, and the output level
+   shift is 0.31 V. The record now reads sigma 11.7 and 13.9 mV, largest
+   32 mV, for 64 more HBTs and 0.8 GHz of bandwidth at tt.
+
+Peaking under supply excitation after the core grew
+   With the core's instances doubled the output follower peaked by 1.05 dB
+   at slow_cold under supply excitation, because the core output's response
+   to supply ripple dips near 40 GHz. A 7 by 7 um capacitor from the output
+   tail reference to vcc keeps it flat at every corner (6 to 8 um work, 14
+   um peaks again).
+
+Sinks late at power-up after more degeneration
+   With more emitter degeneration the cascode gates rose before their sinks
+   conducted and put 1.46 V on the output follower sources at slow_cold
+   power-up. A 2 by 2 um capacitor from each reference to vcc lifts it
+   during the ramp (a 4 um one dropped it at power-down and gave 1.497 V at
+   fast_hot).
+
 Power-up
 --------
 

@@ -41,7 +41,8 @@ run in its last column. A second review of the plan added cases S1 to S3.
        code over five seeds and two paths.
      - Every matched device from at least four separately drawn instances,
        and an offset DAC of plus or minus 0.17 mA per tail.
-     - ``make offsets`` (30 seeds at tt, in the offsets record);
+     - ``make offsets`` (30 seeds at tt, in the offsets record: sigma 11.7
+       and 13.9 mV);
        ``trim.codes_at_rail`` at every corner and seed, where a code at 0 or
        31 is a miss.
    * - R4

@@ -16,7 +16,28 @@ The selector is a linearized Gilbert selector: one emitter-degenerated Gilbert c
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistors with estimated wire loads; no layout is drawn yet), from one `signoff run signoff/lenmux.toml` of revision 7580256, worst case at each corner. Trim rows are the worst of five fixed mismatch seeds. The corners are in the locked limits: tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -5 C), slow_hot (ss, 3.135 V, 85 C) and fast_hot (ff, 3.465 V, 85 C).
+
+| Row | Limit | tt | slow_cold | slow_hot | fast_hot | Bench |
+|---|---|---|---|---|---|---|
+| Bandwidth, pins to loaded output (GHz) | at least 32 | 68.5 | 64.8 | 48.8 | 67.2 | ac |
+| Gain at 1 GHz (dB) | at least 0 | 3.45 | 3.07 | 2.12 | 3.54 | ac |
+| Static deviation over 600 mVppd (%) | at most 4 | 0.24 | 0.20 | 0.31 | 0.30 | dc |
+| Inactive-input feedthrough at 28 GHz (dB) | at most -30 | -66.5 | -61.3 | -66.2 | -69.3 | ac |
+| RLM at 56 GBd | at least 0.92 | 0.991 | 0.994 | 0.988 | 0.986 | pam4 |
+| Symbol errors at 56 GBd | 0 | 0 | 0 | 0 | 0 | pam4 |
+| Offset after trim (mV) | at most 3 | 1.04 | 1.43 | 1.34 | 1.54 | trim |
+| Duty error after trim (% of the period) | at most 1 | 0.56 | 0.51 | 0.52 | 0.73 | trim |
+| Power while interleaving (mW) | at most 580 at tt | 404 | | | | pam4 |
+| Largest Vce from power-up on (V) | at most 1.5 | 1.28 | 1.32 | 1.23 | 1.28 | pam4 |
+| Largest Vce, static and undriven states (V) | at most 1.5 | 1.18 | 1.24 | 1.15 | 1.22 | dc |
+| Emitter-follower peaking (dB) | at most 1 | 0.39 | 0.44 | 0.33 | 0.29 | ef |
+| Emitter-follower ripple after a step (mV) | at most 1 | 0.63 | 0.67 | 0.52 | 0.51 | ef |
+| Stretch: bandwidth (GHz) | at least 45 | 68.5 | 64.8 | 48.8 | 67.2 | ac |
+| Stretch: RLM at 64 GBd | at least 0.97 | 0.989 | 0.993 | 0.981 | 0.984 | pam4_64 |
+| Model against transistors, RLM | at most 0.02 | not built | | | | model |
+
+The specification measures bandwidth and feedthrough with the core extracted; until the core is drawn they are judged on the schematic, and signoff/pending says so.
 
 ## Ports
 
