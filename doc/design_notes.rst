@@ -76,6 +76,14 @@ Peaking from the offset DAC's capacitance
    units per emitter, which leaves 0.9 to 2.1 dB of core peaking and a DNL of
    up to -0.36 LSB.
 
+DAC bits from fewer than four instances
+   The DAC's bits are not four instances each: the MSB is two Nx=1
+   instances and the other bits one each. Their emitter degeneration holds a
+   10 % area draw of one MSB instance to 0.13 LSB (0.22 LSB for the whole
+   MSB), and four instances a bit would put about 56 fF on each split-tail
+   node and 40 HBTs into each DAC. Over 10 seeds at tt in the block bench the
+   worst DNL was -0.43 LSB and every seed was monotonic.
+
 Off DAC bits
    An off bit's emitter floats, so its Vce goes down to -0.31 V at
    slow_cold. It carries no current, but the dc bench's least Vce of the DAC
