@@ -56,9 +56,8 @@ proc search::selection_duty {dutyStraight dutySwapped} {
 
 # Duty cycle of the output's high state, read from its crossings of the
 # level midway between its two levels. Each level is the mean of the output
-# at the middle of its intervals, found by a first pass at the mean. Peaks
-# would carry the edges' overshoot, and with the clock running the output
-# carries a small offset of its own that the level must follow.
+# at the middle of its intervals, found by a first pass at the mean, because
+# peaks would carry the edges' overshoot.
 proc search::duty {points from to} {
     set values {}
     foreach point $points {

@@ -217,8 +217,7 @@ proc trim::run {directory header netlist untrimmedOnly} {
 # A run folder with the corner's model lines and the leaf cells, for runs
 # outside signoff (make trim, make offsets).
 proc trim::standalone {cornerName temp seed} {
-    global root
-    global env
+    global root env
     set directory [file join $root build trim $cornerName-$temp-$seed]
     file mkdir $directory
     file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $directory
