@@ -5,7 +5,8 @@ xbias vcc vee iref ib_inbufa ib_inbufb ib_core ib_clkamp ib_outdrv ib_ofsa ib_of
 xinbuf_a vcc vee ina_p ina_n da_p da_n ib_inbufa lenmux_inbuf
 xinbuf_b vcc vee inb_p inb_n db_p db_n ib_inbufb lenmux_inbuf
 xclkamp vcc vee ck_p ck_n ckq_p ckq_n dcc_p dcc_n ib_clkamp lenmux_clkamp
-xcore vcc vee da_p da_n db_p db_n ckq_p ckq_n core_p core_n ofsa_p ofsa_n ofsb_p ofsb_n ib_core lenmux_core
+xcore vcc vee da_p da_n db_p db_n ckq_p ckq_n core_p core_n ofsa_p ofsa_n ofsb_p ofsb_n core_tail_bias core_casc_base lenmux_core
+xcore_bias vcc vee ib_core core_tail_bias core_casc_base lenmux_core_bias
 xoutdrv vcc vee core_p core_n out_p out_n ib_outdrv lenmux_outdrv
 
 * trim dacs
@@ -22,4 +23,10 @@ xc_w_db_p db_p vee cparasitic c=5f
 xc_w_db_n db_n vee cparasitic c=5f
 xc_w_core_p core_p vee cparasitic c=5f ; 50 um core to driver
 xc_w_core_n core_n vee cparasitic c=5f
+xc_w_ofsa_p ofsa_p vee cparasitic c=5f ; split tails to the offset dacs
+xc_w_ofsa_n ofsa_n vee cparasitic c=5f
+xc_w_ofsb_p ofsb_p vee cparasitic c=5f
+xc_w_ofsb_n ofsb_n vee cparasitic c=5f
+xc_w_core_tail_bias core_tail_bias vee cparasitic c=5f ; core bias to the tail reference, about 50 um
+xc_w_core_casc_base core_casc_base vee cparasitic c=5f ; core bias to both cascode rows, about 50 um
 .ends lenmux
