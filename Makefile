@@ -6,16 +6,39 @@ SEED ?= 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PROBES := build/probes/vce_max.inc
 PATTERNS := tests/cases/pam4_28g.txt tests/cases/pam4_32g.txt
+LAYOUT := build/layout/lenmux_core.gds
+PYTHON_EXE ?= python3
+MAGIC ?= magic
 
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test check typ trim offsets phase patterns clean
+.PHONY: all test check typ trim offsets phase patterns layout pex layout-png clean
 
-all: $(PROBES)
+all: $(PROBES) $(LAYOUT)
 
 $(PROBES): tools/probes.tcl $(wildcard cells/*.spice)
 	$(TCLSH) tools/probes.tcl build/probes
+
+layout: $(LAYOUT)
+
+build/layout/npn13G2_nx4.gds: layout/npn13G2_nx4.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/npn13G2_nx4.py build/layout
+
+# magic exits 0 even when the script stops early, so the gds must be new
+$(LAYOUT): layout/lenmux_core.tcl build/layout/npn13G2_nx4.gds
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		layout/lenmux_core.tcl > build/layout/lenmux_core.log 2>&1 < /dev/null
+	test -s $@ || { tail -20 build/layout/lenmux_core.log; exit 1; }
+
+pex: $(LAYOUT)
+	$(TCLSH) tools/pex.tcl $(CORNER)
+
+# doc/lenmux_core_layout.png is committed; this remakes it from the layout
+layout-png: $(LAYOUT)
+	$(PYTHON_EXE) layout/lenmux_core_png.py $(LAYOUT) doc/lenmux_core_layout.png
 
 # the committed patterns, remade from their seed
 patterns:
@@ -25,7 +48,7 @@ patterns:
 test:
 	$(TCLSH) tests/all.tcl
 
-check: test $(PROBES)
+check: test $(PROBES) $(LAYOUT)
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

@@ -144,16 +144,4 @@ xq_tail_ref1 tail_bias tail_bias deg_ref1 vee npn13G2 Nx=1
 xr_tail_ref1 deg_ref1 vee vee rppd w=2u l=3.59u b=0
 xq_tail_ref2 tail_bias tail_bias deg_ref2 vee npn13G2 Nx=1
 xr_tail_ref2 deg_ref2 vee vee rppd w=2u l=3.59u b=0
-
-* wire loads
-* outputs 10f to the output driver, quad sums 5f across both cells, clock 10f
-* along both quads
-xc_w_out_p out_p vee cparasitic c=10f
-xc_w_out_n out_n vee cparasitic c=10f
-xc_w_sum_p sum_p vee cparasitic c=5f
-xc_w_sum_n sum_n vee cparasitic c=5f
-xc_w_dummy_sum_p dummy_sum_p vee cparasitic c=5f
-xc_w_dummy_sum_n dummy_sum_n vee cparasitic c=5f
-xc_w_ck_p ck_p vee cparasitic c=10f
-xc_w_ck_n ck_n vee cparasitic c=10f
 .ends lenmux_core

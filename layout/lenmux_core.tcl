@@ -49,7 +49,10 @@ proc resistor {w l} {
     return $cell
 }
 
-set r_load [resistor 10 1.66]
+set load_length [dict create out 1.66 dummy 1.66]
+dict for {kind length} $load_length {
+    dict set r_load $kind [resistor 10 $length]
+}
 set r_deg [resistor 2 1.05]
 set r_tail [resistor 2 3.59]
 
@@ -95,10 +98,19 @@ proc flipped {orient} {
 }
 
 # bus edges in outward distance
+# The clock, data-collector, split-tail and input buses run over n-well tied to vcc,
+# between vcc shields. These nets follow vcc, and their capacitance to vee would draw
+# supply ripple through the loads: as substrate capacitance it put a notch near 45 GHz
+# into the core output's supply response and lifted the output follower's
+# supply-driven peaking past 1 dB. The split-tail buses sit at the channel's two edges,
+# because capacitance between them acts across R_deg and lifts the core's peaking.
 set bus [dict create \
-    ck_on {13.54 14.34} ck_off {14.84 15.64} col_p {16.14 18.14} col_n {18.64 20.64} \
-    in_p {28.95 29.75} in_n {30.25 31.05} ofs_p {31.55 32.75} ofs_n {33.25 34.45} \
-    tail_bias {42.76 43.56} vee {49.6 53.6}]
+    ck_on {13.54 14.14} ck_off {15.14 15.74} shield {16.74 17.34} col_p {18.34 19.84} col_n {21.34 22.84} \
+    shield2 {23.84 24.44} ofs_p {32.75 33.15} in_p {34.15 34.65} in_n {35.65 36.15} ofs_n {37.15 37.55} \
+    tail_bias {45.86 46.66} vee {52.7 56.7}]
+
+# n-well edges and tap edges
+set wells {{13.6 24.5 16.54 17.54} {32.6 37.7 34.8 35.5}}
 
 proc near {name} {lindex [dict get $::bus $name] 0}
 proc far {name} {lindex [dict get $::bus $name] 1}
@@ -117,9 +129,9 @@ proc m3_strap {x halfwidth d name} {
 
 # rows
 set row_quad 9.61
-set row_data 25.02
-set row_tail 38.83
-set row_resistor 46.77
+set row_data 28.82
+set row_tail 41.93
+set row_resistor 49.865
 set pitch 6.7
 set columns {-22.875 -10.625 10.625 22.875}
 
@@ -129,9 +141,8 @@ set pattern {p n n p p n n p}
 proc polarity {k} {lindex $::pattern [expr {abs($k) - 1}]}
 
 proc half {cell} {
-    global side row_quad row_data row_tail row_resistor pitch columns r_deg r_tail
+    global side row_quad row_data row_tail row_resistor pitch columns r_deg r_tail wells
     set side [expr {$cell eq "a" ? 1 : -1}]
-    set ck_on [expr {$cell eq "a" ? "ck_p" : "ck_n"}]
 
     # quads: dummy 1, 1, 2, dummy 2 from left to right
     foreach xc $columns col {col_p col_p col_n col_n} ck {ck_off ck_on ck_on ck_off} {
@@ -149,7 +160,8 @@ proc half {cell} {
         m3_strap $xc 1.0 $row_quad $col
     }
 
-    # data pairs and split tails, each tail over its own emitter resistor
+    # data pairs over split tails; one m3 strap ties each data emitter to the tail
+    # collector below it, and a via3 to its split-tail bus
     for {set k -8} {$k <= 8} {incr k} {
         set x [expr {$k * $pitch}]
         if {$k == 0} continue
@@ -159,10 +171,12 @@ proc half {cell} {
         m1_strap $x 0.8 [expr {$row_data - 1.01}] col_$p
         m1_strap $x 0.8 [expr {$row_data + 1.02}] in_$p
         hrect via2 [expr {$x - 0.5}] [expr {$row_data - 0.5}] [expr {$x + 0.5}] [expr {$row_data + 0.5}]
-        m3_strap $x 0.5 $row_data ofs_$p
 
         place npn13G2 $x [expr {$side * $row_tail}] [flipped 0]
-        m1_strap $x 0.8 [expr {$row_tail - 1.01}] ofs_$p
+        hrect m1 [expr {$x - 0.8}] [expr {$row_tail - 2.0}] [expr {$x + 0.8}] [expr {$row_tail - 1.01}]
+        hrect {via1 via2} [expr {$x - 0.8}] [expr {$row_tail - 2.0}] [expr {$x + 0.8}] [expr {$row_tail - 1.1}]
+        hrect m3 [expr {$x - 0.25}] [expr {$row_data - 0.5}] [expr {$x + 0.25}] [expr {$row_tail - 1.1}]
+        hrect via2 [expr {$x - 0.25}] [near ofs_$p] [expr {$x + 0.25}] [far ofs_$p]
         m1_strap $x 0.8 [expr {$row_tail + 1.02}] tail_bias
     }
 
@@ -202,33 +216,47 @@ proc half {cell} {
         label $name c m3
     }
 
-    # buses
-    foreach name {col_p col_n in_p in_n ofs_p ofs_n} {
+    # buses; each clock bus reaches only as far as its quads
+    foreach name {col_p col_n ofs_p in_p in_n ofs_n} {
         hrect m2 -56.95 [near $name] 56.95 [far $name]
     }
-    hrect m2 -36.5 [near ck_on] 36.5 [far ck_on]
-    hrect m2 -36.5 [near ck_off] 36.5 [far ck_off]
-    hrect m2 -59.2 [near tail_bias] 56.95 [far tail_bias]
+    foreach name {shield shield2} {
+        hrect m2 -59.9 [near $name] 59.9 [far $name]
+        hrect {via2 via3 via4} -59.9 [near $name] -58.9 [far $name]
+        hrect {via2 via3 via4} 58.9 [near $name] 59.9 [far $name]
+    }
+    hrect m2 -61.3 [near tail_bias] 56.95 [far tail_bias]
+    set ck_p [expr {$cell eq "a" ? "ck_on" : "ck_off"}]
+    set ck_n [expr {$cell eq "a" ? "ck_off" : "ck_on"}]
+    set reach [dict create ck_on 11.625 ck_off 23.875]
+    hrect m2 -36.5 [near $ck_p] [dict get $reach $ck_p] [far $ck_p]
+    hrect m2 [expr {-[dict get $reach $ck_n]}] [near $ck_n] 36.5 [far $ck_n]
+    hrect via2 -36.5 [near $ck_p] -35.5 [far $ck_p]
+    hrect via2 35.5 [near $ck_n] 36.5 [far $ck_n]
+    hrect via2 -61.3 [near tail_bias] -60.5 [far tail_bias]
+
+    # n-well under the channels, tapped at both ends up to the vcc spines on metal5
+    foreach well $wells {
+        lassign $well low high tap_low tap_high
+        hrect nwell -60.3 $low 60.3 $high
+        foreach sign {-1 1} {
+            hrect m1 [expr {$sign * 57.6}] $tap_low [expr {$sign * 59.9}] $tap_high
+            hrect nsd [expr {$sign * 57.6}] $tap_low [expr {$sign * 58.6}] $tap_high
+            hrect nsc [expr {$sign * 57.75}] [expr {$tap_low + 0.15}] [expr {$sign * 58.45}] [expr {$tap_high - 0.15}]
+            hrect {via1 via2 via3 via4} [expr {$sign * 58.9}] $tap_low [expr {$sign * 59.9}] $tap_high
+        }
+    }
 
     # vee bus over its substrate taps
-    hrect {m1 m2} -63 [near vee] 63 [far vee]
-    hrect psd -62.8 50.4 62.8 52.8
-    hrect psc -62.6 50.6 62.6 52.6
-    hrect via1 -63 [near vee] 63 50.3
-    hrect via1 -63 52.9 63 [far vee]
-
-    # clock joins between the halves: ck_p on the left, ck_n on the right
-    set ck_off [expr {$cell eq "a" ? "ck_n" : "ck_p"}]
-    set bus_of [dict create $ck_on ck_on $ck_off ck_off]
-    hrect via2 -36.5 [near [dict get $bus_of ck_p]] -35.5 [far [dict get $bus_of ck_p]]
-    hrect via2 35.5 [near [dict get $bus_of ck_n]] 36.5 [far [dict get $bus_of ck_n]]
-    hrect via2 -59.2 [near tail_bias] -58.2 [far tail_bias]
+    hrect {m1 m2} -64.8 [near vee] 64.8 [far vee]
+    hrect psd -64.6 [expr {[near vee] + 0.8}] 64.6 [expr {[far vee] - 0.8}]
+    hrect psc -64.4 [expr {[near vee] + 1.0}] 64.4 [expr {[far vee] - 1.0}]
+    hrect via1 -64.8 [near vee] 64.8 [expr {[near vee] + 0.7}]
+    hrect via1 -64.8 [expr {[far vee] - 0.7}] 64.8 [far vee]
 
     # pins
     foreach {net name x} [list in_p in${cell}_p -56.95 in_n in${cell}_n 55.95 ofs_p ofs${cell}_p -56.95 ofs_n ofs${cell}_n 55.95] {
-        set y1 [expr {$side * [near $net]}]
-        set y2 [expr {$side * [far $net]}]
-        pin $name m2 $x $y1 [expr {$x + 1}] $y2
+        pin $name m2 $x [expr {$side * [near $net]}] [expr {$x + 1}] [expr {$side * [far $net]}]
     }
 }
 
@@ -251,39 +279,54 @@ pin casc_base m2 -29.5 -5.0 -28.5 -4.2
 # loads, turned so that each sits beside its cascode: output loads in the centre,
 # dummy loads outside, the dummy path the mirror image of the output path
 set load_y 1.87
-foreach {x orient} {-31.56 90 -1.94 90 1.94 270 31.56 270} {
-    resistor_at $r_load $x $load_y $orient
+foreach {x orient kind} {-31.56 90 dummy -1.94 90 out 1.94 270 out 31.56 270 dummy} {
+    resistor_at [dict get $r_load $kind] $x $load_y $orient
+}
+
+# a turned load's terminal bar, inner edge or middle, from the load's centre
+proc bar {kind where} {
+    expr {[dict get $::load_length $kind] / 2 + ($where eq "inner" ? 0.055 : 0.24)}
 }
 
 # collector to load
-foreach {xc terminal name} {-22.875 -30.305 {} -10.625 -2.825 out_n 10.625 2.825 out_p 22.875 30.305 {}} {
+foreach {xc load kind name} {-22.875 -31.56 dummy {} -10.625 -1.94 out out_n 10.625 1.94 out out_p 22.875 31.56 dummy {}} {
+    set toward [expr {$load > $xc ? -1 : 1}]
+    set terminal [expr {$load + $toward * [bar $kind middle]}]
     rect m2 $xc 1.02 $terminal 3.2
     rect m2 [expr {$xc - 3.6}] 1.02 [expr {$xc + 3.6}] 2.4
     if {$name ne ""} {
-        pin $name m2 [expr {$terminal - 1.2 * ($xc < 0 ? 1 : -1)}] 1.5 [expr {$terminal - 0.2 * ($xc < 0 ? 1 : -1)}] 2.7
+        pin $name m2 [expr {$terminal + $toward * 0.2}] 1.5 [expr {$terminal + $toward * 1.2}] 2.7
     }
 }
 
-# vcc on TopMetal1 across the band, down to each load's far terminal
+# vcc on TopMetal1 across the band, down to each load's far terminal and to the
+# n-well spines at both sides
 set vcc_low [expr {$load_y - 2.5}]
 set vcc_high [expr {$load_y + 2.5}]
-rect m6 -34.5 $vcc_low 34.5 $vcc_high
-foreach {x1 x2} {-1.055 1.055 -34.0 -32.445 32.445 34.0} {
+rect m6 -60.5 $vcc_low 60.5 $vcc_high
+set inner [expr {1.94 - [bar out inner]}]
+set outer [expr {31.56 + [bar dummy inner]}]
+foreach {x1 x2} [list -$inner $inner -34.0 -$outer $outer 34.0] {
     rect m2 $x1 [expr {$load_y - 4.5}] $x2 [expr {$load_y + 4.5}]
     rect {via2 via3 via4 via5} $x1 [expr {$vcc_low + 0.5}] $x2 [expr {$vcc_high - 0.5}]
 }
-pin vcc m6 -34.5 $vcc_low -32.5 $vcc_high
+set spine [expr {[lindex $wells end 3]}]
+foreach sign {-1 1} {
+    rect m5 [expr {$sign * 58.9}] -$spine [expr {$sign * 59.9}] $spine
+    rect via5 [expr {$sign * 58.95}] [expr {$vcc_low + 0.5}] [expr {$sign * 59.85}] [expr {$vcc_high - 0.5}]
+}
+pin vcc m6 -60.5 $vcc_low -58.5 $vcc_high
 
 # joins between the halves at the sides
-rect m3 -36.5 -15.64 -35.5 14.34
-rect m3 35.5 -14.34 36.5 15.64
-rect m3 -59.2 -43.56 -58.2 43.56
-rect m2 -63 -53.6 -60 53.6
-rect m2 60 -53.6 63 53.6
+rect m3 -36.5 -15.74 -35.5 14.14
+rect m3 35.5 -14.14 36.5 15.74
+rect m3 -61.3 -46.66 -60.5 46.66
+rect m2 -64.8 -56.7 -61.8 56.7
+rect m2 61.8 -56.7 64.8 56.7
 pin ck_p m3 -36.5 -1 -35.5 1
 pin ck_n m3 35.5 -1 36.5 1
-pin tail_bias m3 -59.2 -1 -58.2 1
-pin vee m2 -63 -1 -60 1
+pin tail_bias m3 -61.3 -1 -60.5 1
+pin vee m2 -64.8 -1 -61.8 1
 
 gds write $build/lenmux_core.gds
 quit -noprompt
