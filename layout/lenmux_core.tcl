@@ -161,7 +161,7 @@ proc half {cell} {
     }
 
     # data pairs over split tails; one m3 strap ties each data emitter to the tail
-    # collector below it, and a via3 to its split-tail bus
+    # collector below it and to its split-tail bus
     for {set k -8} {$k <= 8} {incr k} {
         set x [expr {$k * $pitch}]
         if {$k == 0} continue
