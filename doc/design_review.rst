@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it
 and were given only the requirements and the plan. They worked concrete cases
 by hand from the kit's model cards, and nothing was simulated in the review.
 Each finding below was folded into the plan and is now covered by the test or
-run in its last column. A second review of the plan added cases S1 to S3.
+run in its last column. A second review of the plan added cases S1 to S3,
+and a review of the drawn core and the model added D1 to D5.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +123,49 @@ run in its last column. A second review of the plan added cases S1 to S3.
        differential excitation and common-mode excitation through the supply.
      - ``ef.peaking_db`` and ``ef.ripple_mv`` at every corner; a follower that
        no excitation reaches fails the run.
+   * - D1
+     - serious
+     - Once the core is drawn every macro bench simulates its extracted
+       netlist, so a gain fault that patches only the schematic reruns on
+       the drawn loads and still passes, or fails extraction, which is no
+       catch.
+     - The core-load fault patches the layout script and the schematic
+       together, and its build redraws the core.
+     - The fault core_load_half of ``signoff run signoff/lenmux.toml``, with
+       the core drawn.
+   * - D2
+     - serious
+     - CI took 35 minutes and 164 CPU-minutes before the drawn core, and the
+       drawn core, its configuration and the model add at least 40
+       CPU-minutes more.
+     - The trim is made cheaper (operating points for the offset searches,
+       the shortest duty transients that settle), and the CPU time of every
+       bench is recorded.
+     - CPU per bench and the whole CI time in the design notes.
+   * - D3
+     - serious
+     - RLM is near 1 for the model and the transistors alike, so a model
+       with no compression, glitch or thermal tail still agrees on RLM, and
+       the 48-symbol pattern is shorter than the self-heating tail.
+     - The model bench also compares each mean level and the inner eye
+       height with the transistors on a longer pattern, as rows of the
+       project's own.
+     - Not built yet. The model bench is listed in signoff/pending; the
+       pam4 bench already prints the inner eye height.
+   * - D4
+     - moderate
+     - Dropping the core's wire loads once it is drawn also drops those of
+       wires that leave the cell, and a tail reference of one Nx=2 device
+       cannot match two one-emitter cells in LVS.
+     - The wire loads of the split tails, the tail bias and the cascode base
+       sit in the top netlist. The tail reference is two one-emitter
+       replicas of a tail instance, each with its own emitter resistor.
+     - LVS of the drawn core in ``signoff run signoff/core.toml``; the top
+       netlist's wire loads.
+   * - D5
+     - moderate
+     - An eye from the model at a given seed but with untrimmed parameters
+       closes each eye by about 9 % of the level spacing at one sigma.
+     - ``make eye`` trims the part at its seed before it takes the model's
+       parameters.
+     - Not built yet. ``make eye`` is listed in signoff/pending.
