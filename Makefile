@@ -10,7 +10,7 @@ LAYOUT := build/layout/lenmux_core.gds
 PYTHON_EXE ?= python3
 MAGIC ?= magic
 
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all test check typ trim offsets phase patterns layout pex layout-png clean
