@@ -164,6 +164,34 @@ proc probes::vce_classes {hbts} {
     return $lines
 }
 
+# Largest forward base-collector voltage of each device class over the
+# current plot, from the terminal nodes. It works on an operating point, a
+# sweep or a transient alike.
+proc probes::vbc_classes {hbts} {
+    set classes [dict create]
+    foreach hbt $hbts {
+        lassign $hbt path cell instance c b e
+        dict lappend classes [probes::class $cell $instance] $hbt
+    }
+    set lines [list ".control"]
+    foreach class [lsort [dict keys $classes]] {
+        set first 1
+        foreach hbt [dict get $classes $class] {
+            lassign $hbt path cell instance c b e
+            lappend lines "let vbc_this = vecmax([probes::vector $b] - [probes::vector $c])"
+            if {$first} {
+                lappend lines "let vbc_high = vbc_this"
+                set first 0
+            } else {
+                lappend lines "if vbc_this > vbc_high" "let vbc_high = vbc_this" "end"
+            }
+        }
+        lappend lines "echo \"vbc_most_$class = \$&vbc_high\""
+    }
+    lappend lines ".endc"
+    return $lines
+}
+
 proc probes::followers {hbts} {
     lmap hbt $hbts {
         lassign $hbt path cell instance
@@ -264,6 +292,7 @@ proc probes::generate {outdir celldir command} {
     probes::write [file join $outdir vce_save.inc] $command [probes::saves $hbts]
     probes::write [file join $outdir vce_max.inc] $command [probes::vce_max $hbts]
     probes::write [file join $outdir vce_classes.inc] $command [probes::vce_classes $hbts]
+    probes::write [file join $outdir vbc_classes.inc] $command [probes::vbc_classes $hbts]
     probes::write [file join $outdir ef_save.inc] $command [probes::saves $followers]
     probes::write [file join $outdir ef_peaking.inc] $command [probes::peaking $followers]
     probes::write [file join $outdir ef_ripple.inc] $command [probes::ripple $followers]
