@@ -31,21 +31,31 @@ rload out_p out_n 100
 set num_threads=1
 
 * transfer of each path, its clock static
+echo "state: a swept"
 dc vsweep_a -1.2 1.2 0.01
 let pins = v(ina_p) - v(ina_n)
 let output = v(out_p) - v(out_n)
 wrdata dc_a.txt pins output
+.endc
+.include ../build/probes/vce_max.inc
+
+.control
+echo "state: b swept"
 alter vsrc_ck_p dc=-0.2
 alter vsrc_ck_n dc=0.2
 dc vsweep_b -1.2 1.2 0.01
 let pins = v(inb_p) - v(inb_n)
 let output = v(out_p) - v(out_n)
 wrdata dc_b.txt pins output
+.endc
+.include ../build/probes/vce_max.inc
 
+.control
 echo "state: b selected"
 op
 .endc
 .include ../build/probes/vce_classes.inc
+.include ../build/probes/vbc_classes.inc
 .include ../build/probes/vce_max.inc
 
 .control
@@ -55,6 +65,7 @@ alter vsrc_ck_n dc=-0.2
 op
 .endc
 .include ../build/probes/vce_classes.inc
+.include ../build/probes/vbc_classes.inc
 .include ../build/probes/vce_max.inc
 
 .control
@@ -64,6 +75,7 @@ alter vsrc_ck_n dc=0
 op
 .endc
 .include ../build/probes/vce_classes.inc
+.include ../build/probes/vbc_classes.inc
 .include ../build/probes/vce_max.inc
 
 .control
@@ -78,5 +90,6 @@ alter rs_ck_n 1e12
 op
 .endc
 .include ../build/probes/vce_classes.inc
+.include ../build/probes/vbc_classes.inc
 .include ../build/probes/vce_max.inc
 .end
