@@ -18,11 +18,19 @@ test pwl-1 {levels -1 to 1 and edges centred on the boundaries} -body {
     pattern::pwl {0 3 3} 10.0 2.0
 } -result {0 -1.000000 9.0000e+00 -1.000000 1.1000e+01 1.000000 3.0000e+01 1.000000}
 
+test mean-1 {mean of the normalized levels, known answer} -body {
+    list [pattern::mean {0 3 3}] [pattern::mean {1 1 2 0}]
+} -result {0.333333 -0.333333}
+
+test mean-2 {no symbols fail} -body {
+    pattern::mean {}
+} -returnCodes error -match glob -result {*no symbols}
+
 test committed-1 {the committed patterns are what their generator makes} -body {
     set directory [makeDirectory patterns]
     set same {}
-    foreach {name rate} {pam4_28g 28e9 pam4_32g 32e9} {
-        pattern::write $name $rate 48 1 $directory "tclsh tools/pattern.tcl $name $rate 48 1"
+    foreach {name rate count seed} {pam4_28g 28e9 48 1 pam4_32g 32e9 48 1 pam4_28g_160 28e9 160 2} {
+        pattern::write $name $rate $count $seed $directory "tclsh tools/pattern.tcl $name $rate $count $seed"
         foreach extension {txt spice} {
             set channel [open [file join $directory $name.$extension] r]
             set made [read $channel]
@@ -34,6 +42,6 @@ test committed-1 {the committed patterns are what their generator makes} -body {
         }
     }
     set same
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 cleanupTests
