@@ -45,6 +45,27 @@ test average-2 {an empty window fails} -body {
     wave::average {{0 0} {1 1}} 0.5 0.5
 } -returnCodes error -match glob -result {*empty averaging window*}
 
+test span-1 {peak-to-peak of a sine over one period} -body {
+    set points {}
+    for {set index 0} {$index <= 2000} {incr index} {
+        set time [expr {$index * 0.001}]
+        lappend points [list $time [expr {0.01 * sin(2 * acos(-1) * $time)}]]
+    }
+    near [wave::span $points 0.5 1.5] 0.02 1e-6
+} -result 1
+
+test span-2 {the ends of the window are interpolated} -body {
+    near [wave::span {{0 0} {10 1} {20 3}} 2 15] 1.8 1e-12
+} -result 1
+
+test span-3 {a window outside the run fails} -body {
+    wave::span {{0 0} {10 1}} 5 12
+} -returnCodes error -match glob -result {*outside*}
+
+test span-4 {an empty window fails} -body {
+    wave::span {{0 0} {10 1}} 5 5
+} -returnCodes error -match glob -result {*empty window*}
+
 test crossings-1 {rises and falls of a sine, in order} -body {
     set points {}
     for {set index 0} {$index <= 2000} {incr index} {

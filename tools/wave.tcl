@@ -94,6 +94,21 @@ proc wave::average {points from to} {
     return [expr {$area / ($to - $from)}]
 }
 
+# Peak-to-peak over a window, with the window's ends interpolated.
+proc wave::span {points from to} {
+    if {$to <= $from} {
+        error "wave: empty window $from to $to"
+    }
+    set values [wave::sample $points [list $from $to]]
+    foreach point $points {
+        lassign $point time value
+        if {$time <= $from} continue
+        if {$time >= $to} break
+        lappend values $value
+    }
+    return [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+}
+
 # Times at which the waveform crosses a level, each tagged rise or fall.
 proc wave::crossings {points level from to} {
     set result {}
