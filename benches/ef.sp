@@ -1,6 +1,7 @@
 lenmux emitter-follower stability
 .include ../cells/lenmux.spice
 .include ../build/probes/ef_save.inc
+.include ../build/probes/vce_save.inc
 
 .param step_at=200p
 
@@ -57,6 +58,7 @@ let ef_from = $ef_from
 let ef_to = $ef_to
 .endc
 .include ../build/probes/ef_ripple.inc
+.include ../build/probes/vce_max.inc
 .control
 alter vsrc_ck_p dc=0.2
 alter vsrc_ck_n dc=-0.2
@@ -65,6 +67,7 @@ let ef_from = $ef_from
 let ef_to = $ef_to
 .endc
 .include ../build/probes/ef_ripple.inc
+.include ../build/probes/vce_max.inc
 .control
 alter vsrc_ck_p dc=-0.2
 alter vsrc_ck_n dc=0.2
@@ -73,6 +76,7 @@ let ef_from = $ef_from
 let ef_to = $ef_to
 .endc
 .include ../build/probes/ef_ripple.inc
+.include ../build/probes/vce_max.inc
 
 .control
 alter vsrc_ck_p dc=0
