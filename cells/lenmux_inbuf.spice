@@ -54,11 +54,12 @@ xq_ef_n4 col_n in_n ef_n vee npn13G2 Nx=2
 * level shift
 * xr_shift_comp makes the bypassed shift a compensated divider. without it the
 * bypass and the core's base capacitance leave a step of a few percent in the gain
-* above 1 GHz that settles over tens of picoseconds.
+* above 1 GHz that settles over tens of picoseconds. the bypass is sized for a flat
+* step response midway between the corners, within 0.5 % of the step.
 xr_shift_p ef_p out_p vee rppd w=16u l=2.97u b=0 ; wide for matching
 xr_shift_n ef_n out_n vee rppd w=16u l=2.97u b=0 ; wide for matching
-xc_shift_p ef_p out_p cap_cmim w=35u l=35u
-xc_shift_n ef_n out_n cap_cmim w=35u l=35u
+xc_shift_p ef_p out_p cap_cmim w=43u l=43u
+xc_shift_n ef_n out_n cap_cmim w=43u l=43u
 xr_shift_comp out_p out_n vee rppd w=1u l=13.35u b=0
 xc_w_out_p out_p vee cparasitic c=10f ; to the core data bases, about 100 um
 xc_w_out_n out_n vee cparasitic c=10f ; to the core data bases, about 100 um
