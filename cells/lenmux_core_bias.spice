@@ -18,7 +18,10 @@ xc_tail_ref tail_bias vee cap_cmim w=5u l=5u ; small, so tail_bias keeps pace wi
 xr_gate_shift casc_gate gate_mid vee rppd w=1u l=38.7u b=0
 xq_gate_hi gate_mid gate_mid gate_low vee npn13G2 Nx=1
 xq_gate_lo gate_low gate_low vee vee npn13G2 Nx=1
-xc_gate casc_gate vee cap_cmim w=10u l=10u
+* xc_kick_gate lifts the gate with the supply ramp, so the sink's nmos conducts as
+* soon as its hbt does. a cap to vee held the gate low for several ns, and the hbt
+* saturated with its base-collector junction 1 V forward.
+xc_kick_gate casc_gate vcc cap_cmim w=4u l=4u
 
 * cascode base
 xr_casc_base vcc casc_base vee rppd w=2u l=2.06u b=0
