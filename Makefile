@@ -44,6 +44,7 @@ layout-png: $(LAYOUT)
 patterns:
 	$(TCLSH) tools/pattern.tcl pam4_28g 28e9 48 1
 	$(TCLSH) tools/pattern.tcl pam4_32g 32e9 48 1
+	$(TCLSH) tools/pattern.tcl pam4_28g_160 28e9 160 2
 
 test:
 	$(TCLSH) tests/all.tcl
