@@ -8,12 +8,16 @@ xr_load_p vcc out_p vee rppd w=10u l=1.66u b=0
 xr_load_n vcc out_n vee rppd w=10u l=1.66u b=0
 xq_casc_p out_p casc_base sum_p vee npn13G2 Nx=4
 xq_casc_n out_n casc_base sum_n vee npn13G2 Nx=4
+xc_load_p vcc out_p cap_cmim w=2.6u l=2.6u ; about 10 fF, holds the step overshoot near 10 %
+xc_load_n vcc out_n cap_cmim w=2.6u l=2.6u
 
 * dummy loads and cascodes
 xr_load_dummy_p vcc dummy_p vee rppd w=10u l=1.66u b=0
 xr_load_dummy_n vcc dummy_n vee rppd w=10u l=1.66u b=0
 xq_casc_dummy_p dummy_p casc_base dummy_sum_p vee npn13G2 Nx=4
 xq_casc_dummy_n dummy_n casc_base dummy_sum_n vee npn13G2 Nx=4
+xc_load_dummy_p vcc dummy_p cap_cmim w=2.6u l=2.6u ; as the output's, so the dummy path mirrors it
+xc_load_dummy_n vcc dummy_n cap_cmim w=2.6u l=2.6u
 
 * cell a quad
 xq_quad_a1 sum_n ck_p col_a_p vee npn13G2 Nx=4
@@ -28,8 +32,8 @@ xq_quad_dummy_b1 dummy_sum_n ck_p col_b_p vee npn13G2 Nx=4
 xq_quad_dummy_b2 dummy_sum_p ck_p col_b_n vee npn13G2 Nx=4
 
 * cell a data pair
-* no cap_cmim across the degeneration, because the offset dac and the tails put about
-* 40 fF on each split-tail node, which already lifts the gain by 1.5 dB at 60 GHz
+* no cap_cmim across the degeneration, because the offset dac, the tails and about
+* 20 fF of drawn wiring on each split-tail node already lift the gain above 20 GHz
 xq_data_a1p col_a_p ina_p ofsa_p vee npn13G2 Nx=1 ; eight single emitters a side for offset
 xq_data_a2p col_a_p ina_p ofsa_p vee npn13G2 Nx=1
 xq_data_a3p col_a_p ina_p ofsa_p vee npn13G2 Nx=1
@@ -46,7 +50,7 @@ xq_data_a5n col_a_n ina_n ofsa_n vee npn13G2 Nx=1
 xq_data_a6n col_a_n ina_n ofsa_n vee npn13G2 Nx=1
 xq_data_a7n col_a_n ina_n ofsa_n vee npn13G2 Nx=1
 xq_data_a8n col_a_n ina_n ofsa_n vee npn13G2 Nx=1
-xr_deg_a ofsa_p ofsa_n vee rppd w=2u l=1.05u b=0
+xr_deg_a ofsa_p ofsa_n vee rppd w=2u l=0.9u b=0 ; short, so that lift stays under 0.7 dB to 28 GHz
 
 * cell b data pair
 xq_data_b1p col_b_p inb_p ofsb_p vee npn13G2 Nx=1
@@ -65,7 +69,7 @@ xq_data_b5n col_b_n inb_n ofsb_n vee npn13G2 Nx=1
 xq_data_b6n col_b_n inb_n ofsb_n vee npn13G2 Nx=1
 xq_data_b7n col_b_n inb_n ofsb_n vee npn13G2 Nx=1
 xq_data_b8n col_b_n inb_n ofsb_n vee npn13G2 Nx=1
-xr_deg_b ofsb_p ofsb_n vee rppd w=2u l=1.05u b=0
+xr_deg_b ofsb_p ofsb_n vee rppd w=2u l=0.9u b=0
 
 * cell a split tails
 * 0.25 V of degeneration holds a 10 % area draw to about 1.4 % of an instance's
