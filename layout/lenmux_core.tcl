@@ -165,6 +165,11 @@ set columns {-22.875 -10.625 10.625 22.875}
 set edge 30.15
 set spine {32.6 33.6}
 
+# The tail bias join runs 3.3 um from the ck_p join. Right beside it, it took 1.7 fF
+# of ck_p into the tail bias.
+set tail_join {-40.6 -39.8}
+set vee_edge 44.6
+
 # polarity of array columns 1 to 4, mirrored about the centre column; both rows of a
 # column have one polarity
 set pattern {p n n p}
@@ -172,7 +177,7 @@ set pattern {p n n p}
 proc polarity {k} {lindex $::pattern [expr {abs($k) - 1}]}
 
 proc half {cell} {
-    global side row_quad row_data row_tail pitch columns r_deg wells edge spine
+    global side row_quad row_data row_tail pitch columns r_deg wells edge spine tail_join vee_edge
     set side [expr {$cell eq "a" ? 1 : -1}]
     lassign $row_data data1 data2
     lassign $row_tail tail1 tail2
@@ -272,7 +277,7 @@ proc half {cell} {
         hrect {via2 via3 via4} -$spine_out [near $name] -$spine_in [far $name]
         hrect {via2 via3 via4} $spine_in [near $name] $spine_out [far $name]
     }
-    hrect m2 -38.0 [near tail_bias] $edge [far tail_bias]
+    hrect m2 [lindex $tail_join 0] [near tail_bias] $edge [far tail_bias]
     set ck_p [expr {$cell eq "a" ? "ck_on" : "ck_off"}]
     set ck_n [expr {$cell eq "a" ? "ck_off" : "ck_on"}]
     set reach [dict create ck_on 11.625 ck_off 23.875]
@@ -280,7 +285,7 @@ proc half {cell} {
     hrect m2 [expr {-[dict get $reach $ck_n]}] [near $ck_n] 36.5 [far $ck_n]
     hrect via2 -36.5 [near $ck_p] -35.5 [far $ck_p]
     hrect via2 35.5 [near $ck_n] 36.5 [far $ck_n]
-    hrect via2 -38.0 [near tail_bias] -37.2 [far tail_bias]
+    hrect via2 [lindex $tail_join 0] [near tail_bias] [lindex $tail_join 1] [far tail_bias]
 
     # n-well under the channels, tapped at both ends up to the vcc spines on metal5
     foreach well $wells {
@@ -295,11 +300,13 @@ proc half {cell} {
     }
 
     # vee bus over its substrate taps
-    hrect {m1 m2} -41.6 [near vee] 41.6 [far vee]
-    hrect psd -41.4 [expr {[near vee] + 0.8}] 41.4 [expr {[far vee] - 0.8}]
-    hrect psc -41.2 [expr {[near vee] + 1.0}] 41.2 [expr {[far vee] - 1.0}]
-    hrect via1 -41.6 [near vee] 41.6 [expr {[near vee] + 0.7}]
-    hrect via1 -41.6 [expr {[far vee] - 0.7}] 41.6 [far vee]
+    set tap [expr {$vee_edge - 0.2}]
+    set contact [expr {$vee_edge - 0.4}]
+    hrect {m1 m2} -$vee_edge [near vee] $vee_edge [far vee]
+    hrect psd -$tap [expr {[near vee] + 0.8}] $tap [expr {[far vee] - 0.8}]
+    hrect psc -$contact [expr {[near vee] + 1.0}] $contact [expr {[far vee] - 1.0}]
+    hrect via1 -$vee_edge [near vee] $vee_edge [expr {[near vee] + 0.7}]
+    hrect via1 -$vee_edge [expr {[far vee] - 0.7}] $vee_edge [far vee]
 
     # pins
     set left [expr {-$edge}]
@@ -379,14 +386,16 @@ pin vcc m6 -35.0 $vcc_low -33.0 $vcc_high
 rect m3 -36.5 -15.74 -35.5 14.14
 rect m3 35.5 -14.14 36.5 15.74
 set reach [far tail_bias]
-rect m3 -38.0 -$reach -37.2 $reach
+lassign $tail_join join_left join_right
+rect m3 $join_left -$reach $join_right $reach
 set reach [far vee]
-rect m2 -41.6 -$reach -38.6 $reach
-rect m2 38.6 -$reach 41.6 $reach
+set vee_join [expr {$vee_edge - 3.0}]
+rect m2 -$vee_edge -$reach -$vee_join $reach
+rect m2 $vee_join -$reach $vee_edge $reach
 pin ck_p m3 -36.5 -1 -35.5 1
 pin ck_n m3 35.5 -1 36.5 1
-pin tail_bias m3 -38.0 -1 -37.2 1
-pin vee m2 -41.6 -1 -38.6 1
+pin tail_bias m3 $join_left -1 $join_right 1
+pin vee m2 -$vee_edge -1 -$vee_join 1
 
 gds write $build/lenmux_core.gds
 quit -noprompt
