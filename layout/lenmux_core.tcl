@@ -99,12 +99,13 @@ proc flipped {orient} {
 }
 
 # bus edges in outward distance
-# The clock, data-collector, split-tail and input buses run over n-well tied to vcc,
-# between vcc shields. These nets follow vcc, and their capacitance to vee would draw
-# supply ripple through the loads: as substrate capacitance it put a notch near 45 GHz
-# into the core output's supply response and lifted the output follower's
-# supply-driven peaking past 1 dB. The split-tail buses sit at the channel's two edges,
-# because capacitance between them acts across R_deg and lifts the core's peaking.
+# The clock and data-collector buses run over n-well tied to vcc, between vcc shields.
+# These nets follow vcc, and their capacitance to vee would draw supply ripple through
+# the loads: as substrate capacitance it put a notch near 45 GHz into the core output's
+# supply response and lifted the output follower's supply-driven peaking past 1 dB.
+# The p input and split-tail buses run between the two data rows, the n ones between
+# the outer data row and the tails. Side by side, the input buses had 5.9 fF between
+# them, which cost RLM, and capacitance between the split-tail buses acts across R_deg.
 set bus [dict create \
     ck_on {13.54 14.14} ck_off {15.14 15.74} shield {16.74 17.34} col_p {18.34 19.84} col_n {21.34 22.84} \
     shield2 {23.84 24.44} in_p {31.0 31.3} ofs_p {32.8 33.1} in_n {38.1 38.4} ofs_n {39.6 39.9} \
@@ -154,8 +155,7 @@ proc emitter_resistor {name x row halfwidth} {
     label $name c m3
 }
 
-# rows; each array is two rows of eight, the inner rows of data pairs and tails
-# abutting the outer ones
+# rows; each array is two rows of eight, and the four rows of a half abut
 set row_quad 9.61
 set row_data {28.82 35.93}
 set row_tail {50.15 43.04}
