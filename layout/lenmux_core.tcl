@@ -250,7 +250,7 @@ proc half {cell} {
         }
     }
 
-    # degeneration across the split tails, in the centre column beside the channel
+    # degeneration across the split tails, in the centre column of the outer data row
     resistor_at $r_deg 0 [expr {$side * $data2}] 90
     hrect via2 -0.93 [expr {$data2 - 0.6}] -0.6 [expr {$data2 + 0.6}]
     hrect via2 0.6 [expr {$data2 - 0.6}] 0.93 [expr {$data2 + 0.6}]
@@ -287,7 +287,7 @@ proc half {cell} {
     hrect via2 35.5 [near $ck_n] 36.5 [far $ck_n]
     hrect via2 [lindex $tail_join 0] [near tail_bias] [lindex $tail_join 1] [far tail_bias]
 
-    # n-well under the channels, tapped at both ends up to the vcc spines on metal5
+    # n-well under the collector channel, tapped at both ends up to the vcc spines on metal5
     foreach well $wells {
         lassign $well low high tap_low tap_high
         hrect nwell -34.0 $low 34.0 $high
