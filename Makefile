@@ -3,6 +3,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 TEMP ?= 27
 SEED ?= 1
+JOBS ?= 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PROBES := build/probes/vce_max.inc
 PATTERNS := tests/cases/pam4_28g.txt tests/cases/pam4_32g.txt
@@ -10,7 +11,7 @@ PATTERNS := tests/cases/pam4_28g.txt tests/cases/pam4_32g.txt
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test check typ trim offsets phase patterns clean
+.PHONY: all test check typ trim offsets drift crossings phase patterns clean
 
 all: $(PROBES)
 
@@ -38,7 +39,13 @@ trim: $(PROBES)
 	$(TCLSH) tools/trim.tcl $(CORNER) $(TEMP) $(SEED)
 
 offsets: $(PROBES)
-	$(TCLSH) tools/records.tcl offsets records/offsets.txt
+	$(TCLSH) tools/records.tcl offsets records/offsets.txt $(or $(SAMPLES),30) $(JOBS)
+
+drift: $(PROBES)
+	$(TCLSH) tools/records.tcl drift records/drift.txt $(or $(SAMPLES),20) $(JOBS)
+
+crossings: $(PROBES)
+	$(TCLSH) tools/crossings.tcl records/crossings.txt $(JOBS)
 
 phase: $(PROBES)
 	$(TCLSH) tools/records.tcl phase records/phase.txt

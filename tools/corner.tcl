@@ -1,32 +1,38 @@
 namespace eval corner {}
 
-# The [[corner]] tables of a limits file, as a list of dicts. Only the flat
-# key = value lines that the corners use are read.
+# The [[corner]] tables of a limits file, as a list of dicts.
 proc corner::read {path} {
+    return [corner::tables $path corner]
+}
+
+# The [[kind]] tables of a TOML file, as a list of dicts. Only the flat
+# key = value lines that corners and rows use are read; a list value is
+# kept as its text.
+proc corner::tables {path kind} {
     if {![file readable $path]} {
         error "corner: cannot read $path"
     }
     set channel [open $path r]
     set text [::read $channel]
     close $channel
-    set corners {}
+    set tables {}
     set inside 0
     foreach line [split $text \n] {
         set line [string trim $line]
         if {[string index $line 0] eq "\["} {
             if {$inside} {
-                lappend corners $current
+                lappend tables $current
             }
-            set inside [expr {$line eq {[[corner]]}}]
+            set inside [expr {$line eq "\[\[$kind\]\]"}]
             set current [dict create]
         } elseif {$inside && [regexp {^(\w+)\s*=\s*"?([^"]*?)"?$} $line -> key value]} {
             dict set current $key $value
         }
     }
     if {$inside} {
-        lappend corners $current
+        lappend tables $current
     }
-    return $corners
+    return $tables
 }
 
 # Model lines for a corner as the kit's libraries name them; a seed above

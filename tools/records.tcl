@@ -1,9 +1,13 @@
 #!/usr/bin/env tclsh
-# usage: tclsh tools/records.tcl offsets|phase RECORD
+# usage: tclsh tools/records.tcl offsets|drift|phase RECORD [SAMPLES [JOBS]]
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tools trim.tcl]
+source [file join $root tools corner.tcl]
 
-proc record {path command lines} {
+namespace eval records {
+    variable active 0
+}
+
+proc records::write {path command lines} {
     set channel [open $path w]
     puts $channel "# made by $command on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]"
     foreach line $lines {
@@ -12,8 +16,15 @@ proc record {path command lines} {
     close $channel
 }
 
-proc statistics {values} {
+proc records::is_number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+proc records::statistics {values} {
     set count [llength $values]
+    if {$count < 2} {
+        error "records: statistics of $count values"
+    }
     set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
     set square 0.0
     foreach value $values {
@@ -22,31 +33,297 @@ proc statistics {values} {
     return [list $mean [expr {sqrt($square / ($count - 1))}]]
 }
 
-# untrimmed output offset of each path at tt, 30 fixed seeds, codes at 16
-proc offsets {path} {
-    set lines [list "seed offset_a_mv offset_b_mv"]
-    set columns {a {} b {}}
-    for {set seed 1} {$seed <= 30} {incr seed} {
-        lassign [trim::standalone tt 27 $seed] directory header netlist
-        set figures [trim::run $directory $header $netlist 1]
-        set values [lmap {name value} $figures {expr {$name eq "offset_untrimmed_mv" ? $value : [continue]}}]
-        if {[llength $values] != 2} {
-            error "offsets: seed $seed gave [llength $values] offsets"
+# Complementary error function, by the Chebyshev fit of Numerical Recipes
+# (fractional error below 1.2e-7 everywhere).
+proc records::erfc {x} {
+    set z [expr {abs($x)}]
+    set t [expr {1.0 / (1.0 + 0.5 * $z)}]
+    set poly [expr {-$z * $z - 1.26551223 + $t * (1.00002368 + $t * (0.37409196 + $t * (0.09678418
+        + $t * (-0.18628806 + $t * (0.27886807 + $t * (-1.13520398 + $t * (1.48851587
+        + $t * (-0.82215223 + $t * 0.17087277))))))))}]
+    set value [expr {$t * exp($poly)}]
+    return [expr {$x >= 0 ? $value : 2.0 - $value}]
+}
+
+proc records::normal_below {mean sigma x} {
+    if {$sigma <= 0} {
+        error "records: sigma $sigma"
+    }
+    return [expr {0.5 * [records::erfc [expr {-($x - $mean) / ($sigma * sqrt(2.0))}]]}]
+}
+
+# Offsets at code 16 beyond which the search ends at a rail. The output at
+# code c is the offset plus the DAC's change from code 16, so the search
+# ends at code 0 once the offset exceeds the change to code 0 less half a
+# step, and at code 31 in the same way on the other side. low and high are
+# the output changes from code 16 to codes 0 and 31.
+proc records::rail_limits {low high} {
+    if {$low >= 0 || $high <= 0} {
+        error "records: a DAC range of $low to $high does not straddle code 16"
+    }
+    set step [expr {($high - $low) / 31.0}]
+    return [list [expr {-$high + $step / 2}] [expr {-$low - $step / 2}]]
+}
+
+# Counts of offsets below the lower and above the upper rail limit.
+proc records::rail_count {values low high} {
+    lassign [records::rail_limits $low $high] below above
+    set count 0
+    foreach value $values {
+        if {$value < $below || $value > $above} {
+            incr count
         }
-        lappend lines "$seed [join $values { }]"
+    }
+    return $count
+}
+
+proc records::rail_share {mean sigma low high} {
+    lassign [records::rail_limits $low $high] below above
+    return [expr {[records::normal_below $mean $sigma $below]
+        + 1.0 - [records::normal_below $mean $sigma $above]}]
+}
+
+# Runs each command, at most jobs at a time, and returns their outputs in
+# order. When strict, a command that fails fails the record; otherwise each
+# result is its status (ok or the error) and its output.
+proc records::run_all {commands jobs {strict 1}} {
+    variable active
+    variable outputs
+    variable statuses
+    array unset outputs
+    array unset statuses
+    set next 0
+    set count [llength $commands]
+    while {$next < $count || $active > 0} {
+        while {$active < $jobs && $next < $count} {
+            set pipe [open |[concat [lindex $commands $next] [list 2>@1]] r]
+            fconfigure $pipe -blocking 0
+            set outputs($next) ""
+            fileevent $pipe readable [list records::collect $pipe $next]
+            incr active
+            incr next
+        }
+        vwait ::records::active
+    }
+    set results {}
+    set failures {}
+    for {set index 0} {$index < $count} {incr index} {
+        if {$statuses($index) ne "ok"} {
+            lappend failures "[join [lindex $commands $index] { }]: $statuses($index)\n$outputs($index)"
+        }
+        lappend results [expr {$strict ? $outputs($index) : [list $statuses($index) $outputs($index)]}]
+    }
+    if {$strict && [llength $failures] > 0} {
+        error "records: [llength $failures] runs failed:\n[join $failures \n]"
+    }
+    return $results
+}
+
+proc records::collect {pipe index} {
+    variable active
+    variable outputs
+    variable statuses
+    append outputs($index) [read $pipe]
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set statuses($index) ok
+    if {[catch {close $pipe} message]} {
+        set statuses($index) [lindex [split $message \n] end]
+    }
+    incr active -1
+}
+
+proc records::figure_values {output name} {
+    set values {}
+    foreach line [split $output \n] {
+        if {[regexp "^$name = (\\S+)\$" $line -> value]} {
+            if {![records::is_number $value]} {
+                error "records: $name is not a number: $line"
+            }
+            lappend values $value
+        }
+    }
+    return $values
+}
+
+proc records::trim_command {arguments} {
+    list [info nameofexecutable] [file join $::root tools trim.tcl] {*}$arguments
+}
+
+proc records::spec_max {name} {
+    foreach spec [corner::tables [file join $::root signoff lenmux.limits.toml] spec] {
+        if {[dict get $spec name] eq $name} {
+            return [dict get $spec max]
+        }
+    }
+    error "records: no row $name in the limits"
+}
+
+# untrimmed output offset of each path at tt, codes at 16, and the DAC's
+# range at tt without mismatch
+proc records::offsets {path samples jobs} {
+    set commands [list [records::trim_command {--range tt 27 0}]]
+    for {set seed 1} {$seed <= $samples} {incr seed} {
+        lappend commands [records::trim_command [list --untrimmed tt 27 $seed]]
+    }
+    set outputs [records::run_all $commands $jobs]
+
+    set range [dict create]
+    foreach name {range_a_low_mv range_a_high_mv range_b_low_mv range_b_high_mv} {
+        set values [records::figure_values [lindex $outputs 0] $name]
+        if {[llength $values] != 1} {
+            error "records: the range run gave no $name:\n[lindex $outputs 0]"
+        }
+        dict set range $name [lindex $values 0]
+    }
+    set lines [list "DAC range at tt without mismatch, output offset against code 16 (mV):"]
+    foreach name {a b} {
+        lappend lines [format "path %s: code 0 %.3f, code 31 %.3f" $name \
+            [dict get $range range_${name}_low_mv] [dict get $range range_${name}_high_mv]]
+    }
+    lappend lines "" "seed offset_a_mv offset_b_mv vce_max_v"
+    set columns {a {} b {}}
+    set seed 0
+    foreach output [lrange $outputs 1 end] {
+        incr seed
+        set values [records::figure_values $output offset_untrimmed_mv]
+        set vce [records::figure_values $output vce_max_v]
+        if {[llength $values] != 2 || [llength $vce] != 1} {
+            error "records: seed $seed gave [llength $values] offsets:\n$output"
+        }
+        lappend lines "$seed [join $values { }] $vce"
         dict lappend columns a [lindex $values 0]
         dict lappend columns b [lindex $values 1]
     }
+    lappend lines ""
     foreach name {a b} {
-        lassign [statistics [dict get $columns $name]] mean sigma
-        set worst [tcl::mathfunc::max {*}[lmap value [dict get $columns $name] {expr {abs($value)}}]]
+        set values [dict get $columns $name]
+        set low [dict get $range range_${name}_low_mv]
+        set high [dict get $range range_${name}_high_mv]
+        lassign [records::statistics $values] mean sigma
+        lassign [records::rail_limits $low $high] below above
+        set worst [tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]]
+        set count [records::rail_count $values $low $high]
         lappend lines [format "path %s: mean %.2f mV, sigma %.2f mV, largest %.2f mV" $name $mean $sigma $worst]
+        lappend lines [format "path %s: a code ends at 0 above %.2f mV and at 31 below %.2f mV" $name $above $below]
+        lappend lines [format "path %s: %d of %d beyond (%.2f %%), normal fit %.3f %%" $name $count \
+            [llength $values] [expr {100.0 * $count / [llength $values]}] \
+            [expr {100 * [records::rail_share $mean $sigma $low $high]}]]
     }
-    record $path "make offsets" $lines
+    records::write $path "make offsets SAMPLES=$samples" $lines
+}
+
+# Each part trimmed at tt, 3.3 V, 27 C, and its codes held at both ends of
+# the temperature and supply ranges. Runs at code 16 in fresh sessions at
+# -5 and 85 C check that the held runs keep the trim's mismatch draw.
+proc records::drift {path samples jobs} {
+    set offsetLimit [records::spec_max trim_offset]
+    set dutyLimit [records::spec_max trim_duty]
+    set commands {}
+    for {set seed 1} {$seed <= $samples} {incr seed} {
+        lappend commands [records::trim_command [list --drift tt 27 $seed]] \
+            [records::trim_command [list --untrimmed tt -5 $seed]] \
+            [records::trim_command [list --untrimmed tt 85 $seed]]
+    }
+    set outputs [records::run_all $commands $jobs]
+
+    set lines [list "limits: offset $offsetLimit mV, duty error $dutyLimit %" ""]
+    lappend lines "seed codes temp_c vdd_v offset_a_mv offset_b_mv duty_error_pct untrimmed_a_mv untrimmed_b_mv"
+    set misses {}
+    set worst [dict create]
+    set vceMax 0
+    for {set seed 1} {$seed <= $samples} {incr seed} {
+        lassign [lrange $outputs [expr {3 * ($seed - 1)}] [expr {3 * $seed - 1}]] drift cold hot
+        set rows [records::held_rows $drift]
+        set codes [join [lmap name {code_ofsa code_ofsb code_dcc} {records::figure_values $drift $name}] /]
+        if {[llength [split $codes /]] != 3} {
+            error "records: seed $seed printed no codes:\n$drift"
+        }
+        set trimmed [records::figure_values $drift offset_untrimmed_mv]
+        set vceMax [expr {max($vceMax, [lindex [records::figure_values $drift vce_max_v] 0])}]
+
+        # the draw: code 16 at the trim, and in fresh sessions at both ends
+        set fresh [dict create -5 [records::figure_values $cold offset_untrimmed_mv] \
+            85 [records::figure_values $hot offset_untrimmed_mv]]
+        foreach row $rows {
+            set temp [dict get $row temp]
+            set untrimmed [list [dict get $row offset_untrimmed_a_mv] [dict get $row offset_untrimmed_b_mv]]
+            if {[dict get $row vdd] == 3.3 && $temp == 27} {
+                set expected $trimmed
+            } elseif {[dict get $row vdd] == 3.3 && [dict exists $fresh $temp]} {
+                set expected [dict get $fresh $temp]
+            } else {
+                continue
+            }
+            foreach value $untrimmed reference $expected {
+                if {abs($value - $reference) > 0.002} {
+                    error "records: seed $seed at $temp C reads $value mV at code 16, against $reference mV"
+                }
+            }
+        }
+
+        foreach row $rows {
+            set condition "[dict get $row temp] C [dict get $row vdd] V"
+            lappend lines [format "%d %s %s %s %.3f %.3f %.3f %.3f %.3f" $seed $codes \
+                [dict get $row temp] [dict get $row vdd] \
+                [dict get $row offset_a_mv] [dict get $row offset_b_mv] [dict get $row duty_error_pct] \
+                [dict get $row offset_untrimmed_a_mv] [dict get $row offset_untrimmed_b_mv]]
+            set offset [expr {max(abs([dict get $row offset_a_mv]), abs([dict get $row offset_b_mv]))}]
+            set duty [dict get $row duty_error_pct]
+            if {![dict exists $worst $condition] || $offset > [lindex [dict get $worst $condition] 0]} {
+                dict set worst $condition [list $offset [expr {[dict exists $worst $condition] ? [lindex [dict get $worst $condition] 1] : 0}]]
+            }
+            if {$duty > [lindex [dict get $worst $condition] 1]} {
+                dict set worst $condition [list [lindex [dict get $worst $condition] 0] $duty]
+            }
+            if {$offset > $offsetLimit} {
+                lappend misses [format "seed %d at %s: offset %.3f mV" $seed $condition $offset]
+            }
+            if {$duty > $dutyLimit} {
+                lappend misses [format "seed %d at %s: duty error %.3f %%" $seed $condition $duty]
+            }
+        }
+    }
+    lappend lines "" "worst over $samples parts:"
+    dict for {condition figures} $worst {
+        lappend lines [format "%s: offset %.3f mV, duty error %.3f %%" $condition {*}$figures]
+    }
+    lappend lines [format "largest Vce of every run: %.4f V" $vceMax]
+    if {[llength $misses] == 0} {
+        lappend lines "every figure within its limit"
+    } else {
+        lappend lines "outside the limits:" {*}$misses
+    }
+    records::write $path "make drift SAMPLES=$samples" $lines
+}
+
+# The rows of a held-code run, each a dict of its figures.
+proc records::held_rows {output} {
+    set rows {}
+    foreach line [split $output \n] {
+        if {[string match "held *" $line]} {
+            set fields [lrange [regexp -all -inline {\S+} $line] 1 end]
+            if {[llength $fields] % 2} {
+                error "records: garbled held row: $line"
+            }
+            foreach {name value} $fields {
+                if {![records::is_number $value]} {
+                    error "records: $name is not a number: $line"
+                }
+            }
+            lappend rows [dict create {*}$fields]
+        }
+    }
+    if {[llength $rows] == 0} {
+        error "records: no held rows:\n$output"
+    }
+    return $rows
 }
 
 # pam4 at tt with the data moved against the clock by -5 to +5 ps
-proc phase {path} {
+proc records::phase {path} {
     set skews {-5e-12 -2.5e-12 0 2.5e-12 5e-12}
     set lines [list "skew_ps rlm symbol_errors"]
     set clean {}
@@ -67,14 +344,29 @@ proc phase {path} {
         lappend lines [format "free of symbol errors from %.1f to %.1f ps of the sweep" \
             [tcl::mathfunc::min {*}$clean] [tcl::mathfunc::max {*}$clean]]
     }
-    record $path "make phase" $lines
+    records::write $path "make phase" $lines
 }
 
-if {[llength $argv] != 2 || [lindex $argv 0] ni {offsets phase}} {
-    puts stderr "usage: tclsh tools/records.tcl offsets|phase RECORD"
-    exit 2
+proc records::main {arguments} {
+    lassign $arguments kind path samples jobs
+    if {$jobs eq ""} {
+        set jobs 1
+    }
+    if {[llength $arguments] < 2 || $kind ni {offsets drift phase}
+            || ($samples ne "" && (![string is integer -strict $samples] || $samples < 2))
+            || ![string is integer -strict $jobs] || $jobs < 1} {
+        error "usage: tclsh tools/records.tcl offsets|drift|phase RECORD \[SAMPLES \[JOBS\]\]"
+    }
+    switch -- $kind {
+        offsets {records::offsets $path [expr {$samples eq "" ? 30 : $samples}] $jobs}
+        drift {records::drift $path [expr {$samples eq "" ? 20 : $samples}] $jobs}
+        phase {records::phase $path}
+    }
 }
-if {[catch {[lindex $argv 0] [lindex $argv 1]} message]} {
-    puts stderr $message
-    exit 1
+
+if {[info exists argv0] && [file tail $argv0] eq "records.tcl"} {
+    if {[catch {records::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
 }

@@ -2,11 +2,12 @@ namespace eval search {}
 
 # Binary search of a 5-bit code whose figure rises with the code. The
 # measure command gets a code and returns the figure; each code is measured
-# once. The bits are decided from the MSB on the figure's sign, and then the
-# final code and its upper neighbour are compared, because a search on the
-# sign alone can stop a whole step from zero.
-proc search::code {measure} {
-    set seen [dict create]
+# once, and known holds figures already measured by code. The bits are
+# decided from the MSB on the figure's sign, and then the final code and its
+# upper neighbour are compared, because a search on the sign alone can stop
+# a whole step from zero.
+proc search::code {measure {known {}}} {
+    set seen [dict create {*}$known]
     set code 0
     for {set bit 4} {$bit >= 0} {incr bit -1} {
         set trial [expr {$code | (1 << $bit)}]

@@ -1,45 +1,59 @@
 #!/usr/bin/env tclsh
-# usage: tclsh tools/trim.tcl [--untrimmed] [CORNER TEMP SEED]
+# usage: tclsh tools/trim.tcl [--untrimmed | --range | --drift] [CORNER TEMP SEED]
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach library {wave search corner} {
     source [file join $root tools $library.tcl]
 }
 
+# A duty run starts the clock at clockStart, waits settle periods, averages
+# measure periods, swaps the inputs and does the same again. At slow_hot the
+# output's duty is within 0.04 % of its settled value one period after the
+# clock starts and within the first period after the swap, so two periods
+# keep a margin of one.
 namespace eval trim {
     variable period [expr {1 / 28e9}]
+    variable clockStart 20e-12
+    variable settle 2
+    variable measure 3
     variable marker 0
+    variable vceLines {}
+    variable vceMax -1
 }
 
-# the macro with static code pins, inputs as dc levels that a duty run
-# swaps halfway, and a clock that runs or stays static
-proc trim::deck {path header netlist top} {
+proc trim::swap_time {} {
     variable period
-    set swap [expr {20e-12 + 9 * $period}]
+    variable clockStart
+    variable settle
+    variable measure
+    return [expr {$clockStart + ($settle + $measure) * $period}]
+}
+
+# the macro with code pins that follow vcc, inputs as dc levels that a duty
+# run swaps halfway, and a clock that runs or stays static
+proc trim::deck {path header netlist top probes} {
+    variable period
+    set swap [trim::swap_time]
     set channel [open $path w]
     puts $channel "lenmux trim"
     puts $channel ".include $header"
     puts $channel ".include $netlist"
     puts $channel ".include $top"
-    puts $channel [string map [list @PERIOD@ $period @SWAP@ $swap] {
+    puts $channel ".include $probes"
+    set pins {}
+    foreach name {ofsa ofsb dcc} {
+        for {set bit 0} {$bit < 5} {incr bit} {
+            lappend pins "vbit_$name$bit bit_$name$bit 0 [expr {$bit == 4 ? 1 : 0}]" \
+                "b$name$bit $name$bit 0 v = v(vcc) * v(bit_$name$bit)"
+        }
+    }
+    puts $channel [string map [list @PERIOD@ $period @SWAP@ $swap @PINS@ [join $pins \n]] {
 vcc vcc 0 {vdd}
 iref 0 iref 100u
 xdut vcc 0 ina_p ina_n inb_p inb_n ck_p ck_n out_p out_n iref
 + ofsa0 ofsa1 ofsa2 ofsa3 ofsa4 ofsb0 ofsb1 ofsb2 ofsb3 ofsb4 dcc0 dcc1 dcc2 dcc3 dcc4 lenmux
-vofsa0 ofsa0 0 0
-vofsa1 ofsa1 0 0
-vofsa2 ofsa2 0 0
-vofsa3 ofsa3 0 0
-vofsa4 ofsa4 0 {vdd}
-vofsb0 ofsb0 0 0
-vofsb1 ofsb1 0 0
-vofsb2 ofsb2 0 0
-vofsb3 ofsb3 0 0
-vofsb4 ofsb4 0 {vdd}
-vdcc0 dcc0 0 0
-vdcc1 dcc1 0 0
-vdcc2 dcc2 0 0
-vdcc3 dcc3 0 0
-vdcc4 dcc4 0 {vdd}
+
+* code pins at 0 or vcc, code 16 to start
+@PINS@
 
 * data: level 0 for offsets, full scale of opposite sign for duty runs
 vfull full 0 0
@@ -74,7 +88,7 @@ cload_n out_n 0 30f
     close $channel
 }
 
-proc trim::start {deck directory} {
+proc trim::start {deck} {
     set pipe [open [list | stdbuf -oL ngspice -p $deck 2>@1] r+]
     fconfigure $pipe -buffering line
     trim::send $pipe "set num_threads=1"
@@ -113,25 +127,85 @@ proc trim::finish {pipe} {
     }
 }
 
+# A finite number as ngspice prints it; Tcl would also take nan and inf.
+proc trim::is_number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
 proc trim::value {pipe expression} {
     foreach line [trim::send $pipe "let trim_value = $expression\necho trim_value \$&trim_value"] {
-        if {[regexp {^trim_value\s+(\S+)$} $line -> value] && [string is double -strict $value]} {
+        if {[regexp {^trim_value\s+(\S+)$} $line -> value] && [trim::is_number $value]} {
             return $value
         }
     }
     error "trim: no value for $expression"
 }
 
-proc trim::set_code {pipe prefix code} {
-    for {set bit 0} {$bit < 5} {incr bit} {
-        trim::send $pipe "alter v$prefix$bit dc=[expr {($code >> $bit) & 1 ? $::trim::vdd : 0}]"
+# The control lines of the largest-Vce probe, without their .control and
+# .endc, to be sent after every analysis.
+proc trim::probe_lines {path} {
+    if {![file readable $path]} {
+        error "trim: cannot read the probe $path"
     }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*" || $line in {.control .endc}} continue
+        lappend lines $line
+    }
+    if {![string match "*vce_max_v*" [lindex $lines end]]} {
+        error "trim: $path does not end by printing vce_max_v"
+    }
+    return [join $lines \n]
+}
+
+# Largest Vce of the analysis just run, kept if it is the largest so far.
+proc trim::check_vce {pipe} {
+    variable vceLines
+    return [trim::keep_vce [trim::vce_value [trim::send $pipe $vceLines]]]
+}
+
+proc trim::keep_vce {value} {
+    variable vceMax
+    if {$value > $vceMax} {
+        set vceMax $value
+    }
+    return $value
+}
+
+proc trim::vce_value {lines} {
+    set values {}
+    foreach line $lines {
+        if {[regexp {^vce_max_v\s*=\s*(\S+)\s*$} $line -> value]} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] != 1 || ![trim::is_number [lindex $values 0]]} {
+        error "trim: the Vce probe printed [llength $values] values: [join $lines \n]"
+    }
+    return [lindex $values 0]
+}
+
+proc trim::set_code {pipe prefix code} {
+    set commands {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend commands "alter vbit_$prefix$bit dc=[expr {($code >> $bit) & 1}]"
+    }
+    trim::send $pipe [join $commands \n]
+}
+
+proc trim::operating_point {pipe} {
+    trim::send $pipe "op"
+    trim::check_vce $pipe
+    return [trim::value $pipe "v(out_p) - v(out_n)"]
 }
 
 proc trim::offset {pipe prefix code} {
     trim::set_code $pipe $prefix $code
-    trim::send $pipe "op"
-    return [trim::value $pipe "v(out_p) - v(out_n)"]
+    return [trim::operating_point $pipe]
 }
 
 # One duty run: the inputs at full scale, swapped halfway. Returns the half
@@ -139,16 +213,22 @@ proc trim::offset {pipe prefix code} {
 # crossings of both halves, and the duty of the first half's output alone.
 proc trim::duty_run {pipe directory code} {
     variable period
+    variable clockStart
+    variable settle
+    variable measure
     trim::set_code $pipe dcc $code
-    set swap [expr {20e-12 + 9 * $period}]
-    set stop [expr {$swap + 9 * $period}]
-    trim::send $pipe "tran 0.5p $stop 0 1p"
+    set swap [trim::swap_time]
+    set stop [expr {$swap + ($settle + $measure) * $period}]
+
+    # a picosecond more, because wrdata rounds the last time below stop
+    trim::send $pipe "tran 0.5p [expr {$stop + 1e-12}] 0 1p"
+    trim::check_vce $pipe
     set file [file join $directory trim_wave.txt]
     file delete $file
     trim::send $pipe "let trim_output = v(out_p) - v(out_n)\nwrdata $file trim_output"
     set points [wave::read $file]
-    set straightFrom [expr {20e-12 + 3 * $period}]
-    set swappedFrom [expr {$swap + 3 * $period}]
+    set straightFrom [expr {$clockStart + $settle * $period}]
+    set swappedFrom [expr {$swap + $settle * $period}]
     set straight [wave::average $points $straightFrom $swap]
     set swapped [wave::average $points $swappedFrom $stop]
     set dutyStraight [search::duty $points $straightFrom $swap]
@@ -166,43 +246,64 @@ proc trim::duty_measure {pipe directory code} {
     return $figure
 }
 
-proc trim::run {directory header netlist untrimmedOnly} {
-    variable vdd
-    set figures {}
-    set deck [file join $directory trim.sp]
-    trim::deck $deck $header $netlist [file join $::root cells lenmux.spice]
-    set pipe [trim::start $deck $directory]
-    trim::send $pipe "op"
-    set vdd [trim::value $pipe "v(vcc)"]
+proc trim::millivolts {value} {
+    format %.3f [expr {1000 * $value}]
+}
 
-    # offsets: clock static, inputs at zero
-    set codes [dict create]
+proc trim::percent_error {duty} {
+    format %.3f [expr {100 * abs($duty - 0.5)}]
+}
+
+# Offsets with the clock static on the path and both inputs at zero. The
+# offset at code 16 is kept for the search, which starts there.
+proc trim::offsets {pipe codes untrimmedOnly} {
+    set figures {}
     foreach path {a b} sign {1 -1} {
         trim::send $pipe "alter vstatic dc=$sign"
         set before [trim::offset $pipe ofs$path 16]
-        lappend figures offset_untrimmed_mv [format %.3f [expr {1000 * $before}]]
+        lappend figures offset_untrimmed_mv [trim::millivolts $before]
         if {$untrimmedOnly} continue
-        lassign [search::code [list trim::offset $pipe ofs$path]] code residual
-        trim::offset $pipe ofs$path $code
+        lassign [search::code [list trim::offset $pipe ofs$path] [dict create 16 $before]] code residual
+        trim::set_code $pipe ofs$path $code
         dict set codes ofs$path $code
-        lappend figures code_ofs$path $code offset_mv [format %.3f [expr {1000 * abs($residual)}]]
+        lappend figures code_ofs$path $code offset_mv [trim::millivolts [expr {abs($residual)}]]
     }
-    if {$untrimmedOnly} {
-        trim::finish $pipe
-        return $figures
-    }
+    return [list $figures $codes]
+}
+
+proc trim::run_duty {pipe} {
+    trim::send $pipe "alter vrun dc=1\nalter vfull dc=1"
+}
+
+proc trim::run_static {pipe} {
+    trim::send $pipe "alter vrun dc=0\nalter vfull dc=0"
+}
+
+proc trim::open_run {directory header netlist} {
+    variable vceLines
+    variable vceMax -1
+    set vceLines [trim::probe_lines [file join $::root build probes vce_max.inc]]
+    set deck [file join $directory trim.sp]
+    trim::deck $deck $header $netlist [file join $::root cells lenmux.spice] \
+        [file join $::root build probes vce_save.inc]
+    return [trim::start $deck]
+}
+
+# The trim, which leaves its codes set. Returns its figures and its codes.
+proc trim::trim {pipe directory} {
+    lassign [trim::offsets $pipe {} 0] figures codes
 
     # duty: clock running, full-scale inputs of opposite sign, swapped halfway
-    trim::send $pipe "alter vrun dc=1"
-    trim::send $pipe "alter vfull dc=1"
+    trim::run_duty $pipe
     variable duties [dict create]
     variable pulses [dict create]
     lassign [search::code [list trim::duty_measure $pipe $directory]] code figure
+    trim::set_code $pipe dcc $code
     dict set codes dcc $code
     lappend figures code_dcc $code
-    lappend figures duty_error_untrimmed_pct [format %.3f [expr {100 * abs([dict get $duties 16] - 0.5)}]]
-    lappend figures duty_error_pct [format %.3f [expr {100 * abs([dict get $duties $code] - 0.5)}]]
-    lappend figures output_pulse_error_pct [format %.3f [expr {100 * abs([dict get $pulses $code] - 0.5)}]]
+    lappend figures duty_error_untrimmed_pct [trim::percent_error [dict get $duties 16]]
+    lappend figures duty_error_pct [trim::percent_error [dict get $duties $code]]
+    lappend figures output_pulse_error_pct [trim::percent_error [dict get $pulses $code]]
     set rail 0
     dict for {name value} $codes {
         if {$value == 0 || $value == 31} {
@@ -210,54 +311,164 @@ proc trim::run {directory header netlist untrimmedOnly} {
         }
     }
     lappend figures codes_at_rail $rail
+    return [list $figures $codes]
+}
+
+# Offsets and duty error with the trimmed codes held, at another temperature
+# and supply in the same session, so the mismatch draw is the trim's own.
+# The offsets at code 16 are read too, for comparison with the trim's.
+proc trim::held {pipe directory codes temp vdd} {
+    trim::send $pipe "option temp=$temp\nalter vcc dc=$vdd"
+    trim::run_static $pipe
+    set figures [list temp $temp vdd $vdd]
+    foreach path {a b} sign {1 -1} {
+        trim::send $pipe "alter vstatic dc=$sign"
+        lappend figures offset_untrimmed_${path}_mv [trim::millivolts [trim::offset $pipe ofs$path 16]]
+        set held [trim::offset $pipe ofs$path [dict get $codes ofs$path]]
+        lappend figures offset_${path}_mv [trim::millivolts $held]
+    }
+    trim::run_duty $pipe
+    lassign [trim::duty_run $pipe $directory [dict get $codes dcc]] figure duty pulse
+    lappend figures duty_error_pct [trim::percent_error $duty]
+    return $figures
+}
+
+# Output offset of each path at codes 0, 16 and 31.
+proc trim::range {pipe} {
+    set figures {}
+    foreach path {a b} sign {1 -1} {
+        trim::send $pipe "alter vstatic dc=$sign"
+        foreach code {0 16 31} {
+            set value($code) [trim::offset $pipe ofs$path $code]
+        }
+        trim::set_code $pipe ofs$path 16
+        lappend figures range_${path}_low_mv [trim::millivolts [expr {$value(0) - $value(16)}]] \
+            range_${path}_high_mv [trim::millivolts [expr {$value(31) - $value(16)}]]
+    }
+    return $figures
+}
+
+proc trim::vce_figure {} {
+    variable vceMax
+    if {$vceMax < 0} {
+        error "trim: no analysis was probed for Vce"
+    }
+    return [list vce_max_v [format %.4f $vceMax]]
+}
+
+# mode: trim, untrimmed, range or drift; drift conditions are temp and vdd
+# pairs at which the trimmed codes are held
+proc trim::run {directory header netlist mode {conditions {}}} {
+    set pipe [trim::open_run $directory $header $netlist]
+    switch -- $mode {
+        untrimmed {
+            lassign [trim::offsets $pipe {} 1] figures
+        }
+        range {
+            set figures [trim::range $pipe]
+        }
+        trim {
+            lassign [trim::trim $pipe $directory] figures
+        }
+        drift {
+            lassign [trim::trim $pipe $directory] figures codes
+            set rows [list $figures]
+            foreach {temp vdd} $conditions {
+                lappend rows [trim::held $pipe $directory $codes $temp $vdd]
+            }
+            lappend rows [trim::vce_figure]
+            trim::finish $pipe
+            return $rows
+        }
+        default {
+            error "trim: no mode $mode"
+        }
+    }
+    lappend figures {*}[trim::vce_figure]
     trim::finish $pipe
     return $figures
 }
 
 # A run folder with the corner's model lines and the leaf cells, for runs
-# outside signoff (make trim, make offsets).
-proc trim::standalone {cornerName temp seed} {
+# outside signoff (make trim, make offsets). The cells go in the order of
+# the configuration's library, as signoff writes them, so that a seed here
+# draws the same mismatch as the sample of that number in signoff.
+proc trim::standalone {cornerName temp seed {corners {}}} {
     global root env
+    if {$corners eq ""} {
+        set corners [file join $root signoff lenmux.limits.toml]
+    }
     set directory [file join $root build trim $cornerName-$temp-$seed]
     file mkdir $directory
     file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $directory
     set env(SPICE_USERINIT_DIR) $directory
     set env(PDK) ihp-sg13g2
-    set corners [corner::read [file join $root signoff lenmux.limits.toml]]
     set header [file join $directory header.spice]
     set channel [open $header w]
-    puts $channel [corner::header $corners $cornerName $temp $seed]
+    puts $channel [corner::header [corner::read $corners] $cornerName $temp $seed]
     close $channel
     set netlist [file join $directory cells.spice]
     set channel [open $netlist w]
-    foreach path [lsort [glob -directory [file join $root cells] lenmux_*.spice]] {
-        set cell [open $path r]
-        puts $channel [read $cell]
-        close $cell
+    foreach cell [trim::library_cells [file join $root signoff lenmux.toml]] {
+        set path [file join $root cells $cell.spice]
+        if {![file readable $path]} {
+            error "trim: no schematic $path"
+        }
+        set source [open $path r]
+        puts $channel [read $source]
+        close $source
     }
     close $channel
     return [list $directory $header $netlist]
 }
 
+proc trim::library_cells {config} {
+    set channel [open $config r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^cells\s*=\s*\[([^\]]*)\]} $text -> list]} {
+        error "trim: no library cells in $config"
+    }
+    return [regexp -all -inline {[A-Za-z0-9_]+} $list]
+}
+
 proc trim::main {arguments} {
     global env
-    set untrimmedOnly 0
-    if {[lindex $arguments 0] eq "--untrimmed"} {
-        set untrimmedOnly 1
+    set mode trim
+    if {[lindex $arguments 0] in {--untrimmed --range --drift}} {
+        set mode [string range [lindex $arguments 0] 2 end]
         set arguments [lrange $arguments 1 end]
     }
     if {[llength $arguments] == 3} {
         lassign [trim::standalone {*}$arguments] directory header netlist
-    } elseif {[llength $arguments] == 0 && [info exists env(SIGNOFF_DIR)]} {
+    } elseif {[llength $arguments] == 0 && $mode eq "trim" && [info exists env(SIGNOFF_DIR)]} {
         set directory $env(SIGNOFF_DIR)
         set header $env(SIGNOFF_HEADER)
         set netlist $env(SIGNOFF_NETLIST)
     } else {
-        error "usage: tclsh tools/trim.tcl \[--untrimmed\] \[CORNER TEMP SEED\]"
+        error "usage: tclsh tools/trim.tcl \[--untrimmed | --range | --drift\] \[CORNER TEMP SEED\]"
     }
-    foreach {name value} [trim::run $directory $header $netlist $untrimmedOnly] {
+    if {$mode eq "drift"} {
+        set rows [trim::run $directory $header $netlist drift [trim::drift_conditions [lindex $arguments 1]]]
+        foreach {name value} [lindex $rows 0] {
+            puts "$name = $value"
+        }
+        foreach row [lrange $rows 1 end-1] {
+            puts "held [join $row { }]"
+        }
+        lassign [lindex $rows end] name value
+        puts "$name = $value"
+        return
+    }
+    foreach {name value} [trim::run $directory $header $netlist $mode] {
         puts "$name = $value"
     }
+}
+
+# Both ends of the temperature range at 3.3 V, both ends of the supply at
+# the trim's temperature, and the trim's own condition as a check of the draw.
+proc trim::drift_conditions {temp} {
+    return [list $temp 3.3 -5 3.3 85 3.3 $temp 3.135 $temp 3.465]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "trim.tcl"} {
