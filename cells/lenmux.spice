@@ -10,8 +10,11 @@ xcore_bias vcc vee ib_core core_tail_bias core_casc_base lenmux_core_bias
 xoutdrv vcc vee core_p core_n out_p out_n ib_outdrv lenmux_outdrv
 
 * trim dacs
-xofsa vcc vee ib_ofsa ofsa0 ofsa1 ofsa2 ofsa3 ofsa4 ofsa_p ofsa_n lenmux_idac unit=11u
-xofsb vcc vee ib_ofsb ofsb0 ofsb1 ofsb2 ofsb3 ofsb4 ofsb_p ofsb_n lenmux_idac unit=11u
+* the offset dacs' reference runs at eight times a bit's density, so their step at the
+* output holds over temperature. with 4 um start capacitors their bits saw 1.39 V
+* after a fast_hot supply ramp, and 8.4 um ones stopped that run on a timestep.
+xofsa vcc vee ib_ofsa ofsa0 ofsa1 ofsa2 ofsa3 ofsa4 ofsa_p ofsa_n lenmux_idac unit=12u ratio=8 start=6u
+xofsb vcc vee ib_ofsb ofsb0 ofsb1 ofsb2 ofsb3 ofsb4 ofsb_p ofsb_n lenmux_idac unit=12u ratio=8 start=6u
 xdcc vcc vee ib_dcc dcc0 dcc1 dcc2 dcc3 dcc4 dcc_p dcc_n lenmux_idac unit=32u
 
 * wiring between blocks

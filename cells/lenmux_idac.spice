@@ -1,19 +1,30 @@
-.subckt lenmux_idac vcc vee ib d0 d1 d2 d3 d4 out_p out_n unit=5.5u
+.subckt lenmux_idac vcc vee ib d0 d1 d2 d3 d4 out_p out_n unit=5.5u ratio=1 start=4u
 
 * bias input mirror
-* the reference leg runs at eight units, so its pmos width follows unit. short
-* channels and xc_start turn the mirror on within a fast supply ramp, and the diode is
-* 2.2 % wide to offset the higher vds of the reference leg.
+* the reference leg runs at eight units times ratio, so its pmos width follows both.
+* short channels and xc_start turn the mirror on within a fast supply ramp, and the
+* diode is 2.2 % wide to offset the higher vds of the reference leg. a wider mirror
+* needs a larger xc_start, because its gate follows vcc up and leaves the bits off just
+* after the ramp.
 xm_bias_in ib ib vcc vcc sg13_hv_pmos w=20.45u l=0.5u ng=2 as=6.953p ad=3.8855p ps=42.26u pd=21.21u
-xc_start ib vee cap_cmim w=4u l=4u
-xm_bias_ref bit_bias ib vcc vcc sg13_hv_pmos w={1.6*unit} l=0.5u ng=2 as={0.544e-6*unit} ad={0.304e-6*unit} ps={3.2*unit+1.36e-6} pd={1.6*unit+0.76e-6}
+xc_start ib vee cap_cmim w={start} l={start}
+xm_bias_ref bit_bias ib vcc vcc sg13_hv_pmos w={1.6*unit*ratio} l=0.5u ng={2*ratio}
++ as={0.8*unit*(0.68e-6+(ratio-1)*0.38e-6)} ad={0.8*unit*ratio*0.38e-6}
++ ps={4*(0.8*unit+0.34e-6)+(ratio-1)*2*(0.8*unit+0.38e-6)} pd={ratio*2*(0.8*unit+0.38e-6)}
 
 * bit reference
-* resistor lengths scale as 1/unit for a 0.12 V drop, and the always-on switch
-* matches the drop of the bit switches, whose widths follow their currents
+* each bit's emitter drop is 0.12 V at 27 C. the reference runs at ratio times a bit's
+* current density, so V_T ln(ratio) and the extra drop on the model's 28.5 ohm emitter
+* resistance make up part of it. both rise with temperature as the emitter resistance
+* of the core and output pairs does, so the dac's step at the output holds while their
+* gain falls. ratio 1 gives a current that holds over temperature. resistor lengths
+* scale as 1/unit, and the always-on switch matches the drop of the bit switches, whose
+* widths follow their currents.
 xq_ref bit_bias bit_bias deg_ref vee npn13G2 Nx=1
-xr_ref deg_ref switch_ref vee rppd w=1u l={(0.015/unit-68.6)*3.892e-9} b=0
-xm_switch_ref switch_ref vcc vee vee sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xr_ref deg_ref switch_ref vee rppd w={ratio*1u} l={((0.12-0.02586*ln(ratio)-28.5*8*unit*(ratio-1))/(8*unit)-68.6)*3.892e-9} b=0
+xm_switch_ref switch_ref vcc vee vee sg13_hv_nmos w={20u*ratio} l=0.45u ng={2*ratio}
++ as={10e-6*(0.68e-6+(ratio-1)*0.38e-6)} ad={10e-6*ratio*0.38e-6}
++ ps={4*10.34e-6+(ratio-1)*20.76e-6} pd={ratio*20.76e-6}
 xc_ref bit_bias vee cap_cmim w=3u l=3u ; small, so the bits conduct by the end of a fast supply ramp
 
 * complements
