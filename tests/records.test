@@ -99,6 +99,19 @@ test run-3 {a failing command is kept with its status otherwise} -body {
     list [expr {[lindex $results 0 0] ne "ok"}] [string trim [lindex $results 0 1]] [lindex $results 1 0]
 } -result {1 broken ok}
 
+test run-4 {each output is kept in the log folder with its command} -body {
+    set shell [info nameofexecutable]
+    set logs [file join [temporaryDirectory] logs]
+    set script [scratch fast.tcl "puts second\n"]
+    records::run_all [list [list $shell $script]] 1 1 $logs
+    set channel [open [file join $logs run-0.log] r]
+    set text [read $channel]
+    close $channel
+    expr {$text eq "$shell $script\nsecond\n"}
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] logs]
+} -result 1
+
 test spec-1 {the trim rows' limits from the locked limits} -body {
     list [records::spec_max trim_offset] [records::spec_max trim_duty]
 } -result {3 1}

@@ -85,8 +85,9 @@ proc records::rail_share {mean sigma low high} {
 
 # Runs each command, at most jobs at a time, and returns their outputs in
 # order. When strict, a command that fails fails the record; otherwise each
-# result is its status (ok or the error) and its output.
-proc records::run_all {commands jobs {strict 1}} {
+# result is its status (ok or the error) and its output. Each output is also
+# kept in the folder logs, when one is given.
+proc records::run_all {commands jobs {strict 1} {logs {}}} {
     variable active
     variable outputs
     variable statuses
@@ -107,7 +108,16 @@ proc records::run_all {commands jobs {strict 1}} {
     }
     set results {}
     set failures {}
+    if {$logs ne ""} {
+        file mkdir $logs
+    }
     for {set index 0} {$index < $count} {incr index} {
+        if {$logs ne ""} {
+            set channel [open [file join $logs run-$index.log] w]
+            puts $channel [join [lindex $commands $index] { }]
+            puts -nonewline $channel $outputs($index)
+            close $channel
+        }
         if {$statuses($index) ne "ok"} {
             lappend failures "[join [lindex $commands $index] { }]: $statuses($index)\n$outputs($index)"
         }
@@ -168,7 +178,7 @@ proc records::offsets {path samples jobs} {
     for {set seed 1} {$seed <= $samples} {incr seed} {
         lappend commands [records::trim_command [list --untrimmed tt 27 $seed]]
     }
-    set outputs [records::run_all $commands $jobs]
+    set outputs [records::run_all $commands $jobs 1 [file join $::root build records offsets]]
 
     set range [dict create]
     foreach name {range_a_low_mv range_a_high_mv range_b_low_mv range_b_high_mv} {
@@ -227,13 +237,18 @@ proc records::drift {path samples jobs} {
             [records::trim_command [list --untrimmed tt -5 $seed]] \
             [records::trim_command [list --untrimmed tt 85 $seed]]
     }
-    set outputs [records::run_all $commands $jobs]
+    set outputs [records::run_all $commands $jobs 1 [file join $::root build records drift]]
 
     set lines [list "limits: offset $offsetLimit mV, duty error $dutyLimit %" ""]
     lappend lines "seed codes temp_c vdd_v offset_a_mv offset_b_mv duty_error_pct untrimmed_a_mv untrimmed_b_mv"
     set misses {}
     set worst [dict create]
     set vceMax 0
+
+    # Two operating points of one part agree to a few microvolts, since each
+    # converges on its own; another part's draw differs by millivolts.
+    set drawTolerance 0.02
+    set drawDifference 0.0
     for {set seed 1} {$seed <= $samples} {incr seed} {
         lassign [lrange $outputs [expr {3 * ($seed - 1)}] [expr {3 * $seed - 1}]] drift cold hot
         set rows [records::held_rows $drift]
@@ -258,7 +273,9 @@ proc records::drift {path samples jobs} {
                 continue
             }
             foreach value $untrimmed reference $expected {
-                if {abs($value - $reference) > 0.002} {
+                set difference [expr {abs($value - $reference)}]
+                set drawDifference [expr {max($drawDifference, $difference)}]
+                if {$difference > $drawTolerance} {
                     error "records: seed $seed at $temp C reads $value mV at code 16, against $reference mV"
                 }
             }
@@ -290,6 +307,7 @@ proc records::drift {path samples jobs} {
     dict for {condition figures} $worst {
         lappend lines [format "%s: offset %.3f mV, duty error %.3f %%" $condition {*}$figures]
     }
+    lappend lines [format "code 16 against the trim and fresh sessions at -5 and 85 C: largest difference %.3f mV" $drawDifference]
     lappend lines [format "largest Vce of every run: %.4f V" $vceMax]
     if {[llength $misses] == 0} {
         lappend lines "every figure within its limit"

@@ -256,8 +256,9 @@ proc trim::percent_error {duty} {
 
 # Offsets with the clock static on the path and both inputs at zero. The
 # offset at code 16 is kept for the search, which starts there.
-proc trim::offsets {pipe codes untrimmedOnly} {
+proc trim::offsets {pipe untrimmedOnly} {
     set figures {}
+    set codes [dict create]
     foreach path {a b} sign {1 -1} {
         trim::send $pipe "alter vstatic dc=$sign"
         set before [trim::offset $pipe ofs$path 16]
@@ -291,7 +292,7 @@ proc trim::open_run {directory header netlist} {
 
 # The trim, which leaves its codes set. Returns its figures and its codes.
 proc trim::trim {pipe directory} {
-    lassign [trim::offsets $pipe {} 0] figures codes
+    lassign [trim::offsets $pipe 0] figures codes
 
     # duty: clock running, full-scale inputs of opposite sign, swapped halfway
     trim::run_duty $pipe
@@ -362,7 +363,7 @@ proc trim::run {directory header netlist mode {conditions {}}} {
     set pipe [trim::open_run $directory $header $netlist]
     switch -- $mode {
         untrimmed {
-            lassign [trim::offsets $pipe {} 1] figures
+            lassign [trim::offsets $pipe 1] figures
         }
         range {
             set figures [trim::range $pipe]
@@ -393,12 +394,10 @@ proc trim::run {directory header netlist mode {conditions {}}} {
 # outside signoff (make trim, make offsets). The cells go in the order of
 # the configuration's library, as signoff writes them, so that a seed here
 # draws the same mismatch as the sample of that number in signoff.
-proc trim::standalone {cornerName temp seed {corners {}}} {
+proc trim::standalone {mode cornerName temp seed} {
     global root env
-    if {$corners eq ""} {
-        set corners [file join $root signoff lenmux.limits.toml]
-    }
-    set directory [file join $root build trim $cornerName-$temp-$seed]
+    set corners [file join $root signoff lenmux.limits.toml]
+    set directory [file join $root build trim $mode $cornerName-$temp-$seed]
     file mkdir $directory
     file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $directory
     set env(SPICE_USERINIT_DIR) $directory
@@ -440,7 +439,7 @@ proc trim::main {arguments} {
         set arguments [lrange $arguments 1 end]
     }
     if {[llength $arguments] == 3} {
-        lassign [trim::standalone {*}$arguments] directory header netlist
+        lassign [trim::standalone $mode {*}$arguments] directory header netlist
     } elseif {[llength $arguments] == 0 && $mode eq "trim" && [info exists env(SIGNOFF_DIR)]} {
         set directory $env(SIGNOFF_DIR)
         set header $env(SIGNOFF_HEADER)
