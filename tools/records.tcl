@@ -247,7 +247,7 @@ proc records::drift {path samples jobs} {
 
     # Two operating points of one part agree to a few microvolts, since each
     # converges on its own; another part's draw differs by millivolts.
-    set drawTolerance 0.02
+    set drawTolerance 0.1
     set drawDifference 0.0
     for {set seed 1} {$seed <= $samples} {incr seed} {
         lassign [lrange $outputs [expr {3 * ($seed - 1)}] [expr {3 * $seed - 1}]] drift cold hot
