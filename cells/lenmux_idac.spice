@@ -14,12 +14,13 @@ xm_bias_ref bit_bias ib vcc vcc sg13_hv_pmos w={1.6*unit*ratio} l=0.5u ng={2*rat
 
 * bit reference
 * each bit's emitter drop is 0.12 V at 27 C. the reference runs at ratio times a bit's
-* current density, so V_T ln(ratio) and the extra drop on the model's 28.5 ohm emitter
-* resistance make up part of it. both rise with temperature as the emitter resistance
-* of the core and output pairs does, so the dac's step at the output holds while their
-* gain falls. ratio 1 gives a current that holds over temperature. resistor lengths
-* scale as 1/unit, and the always-on switch matches the drop of the bit switches, whose
-* widths follow their currents.
+* current density, so V_T ln(ratio) and the extra drop on the reference's emitter
+* resistance (the model's 28.5 ohm) make up part of it. like the emitter resistance of
+* the core and output pairs, V_T/I plus the model's resistance, that part rises with
+* temperature, so the dac's step at the output holds while their gain falls. ratio 1
+* gives a current that holds over temperature. resistor lengths scale as 1/unit, and
+* the always-on switch matches the drop of the bit switches, whose widths follow their
+* currents.
 xq_ref bit_bias bit_bias deg_ref vee npn13G2 Nx=1
 xr_ref deg_ref switch_ref vee rppd w={ratio*1u} l={((0.12-0.02586*ln(ratio)-28.5*8*unit*(ratio-1))/(8*unit)-68.6)*3.892e-9} b=0
 xm_switch_ref switch_ref vcc vee vee sg13_hv_nmos w={20u*ratio} l=0.45u ng={2*ratio}
