@@ -391,44 +391,28 @@ proc trim::run {directory header netlist mode {conditions {}}} {
 }
 
 # A run folder with the corner's model lines and the leaf cells, for runs
-# outside signoff (make trim, make offsets). The cells go in the order of
-# the configuration's library, as signoff writes them, so that a seed here
-# draws the same mismatch as the sample of that number in signoff.
+# outside signoff (make trim, make offsets, make drift).
 proc trim::standalone {mode cornerName temp seed} {
     global root env
-    set corners [file join $root signoff lenmux.limits.toml]
     set directory [file join $root build trim $mode $cornerName-$temp-$seed]
     file mkdir $directory
     file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $directory
     set env(SPICE_USERINIT_DIR) $directory
     set env(PDK) ihp-sg13g2
+    set corners [corner::read [file join $root signoff lenmux.limits.toml]]
     set header [file join $directory header.spice]
     set channel [open $header w]
-    puts $channel [corner::header [corner::read $corners] $cornerName $temp $seed]
+    puts $channel [corner::header $corners $cornerName $temp $seed]
     close $channel
     set netlist [file join $directory cells.spice]
     set channel [open $netlist w]
-    foreach cell [trim::library_cells [file join $root signoff lenmux.toml]] {
-        set path [file join $root cells $cell.spice]
-        if {![file readable $path]} {
-            error "trim: no schematic $path"
-        }
-        set source [open $path r]
-        puts $channel [read $source]
-        close $source
+    foreach path [lsort [glob -directory [file join $root cells] lenmux_*.spice]] {
+        set cell [open $path r]
+        puts $channel [read $cell]
+        close $cell
     }
     close $channel
     return [list $directory $header $netlist]
-}
-
-proc trim::library_cells {config} {
-    set channel [open $config r]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line {^cells\s*=\s*\[([^\]]*)\]} $text -> list]} {
-        error "trim: no library cells in $config"
-    }
-    return [regexp -all -inline {[A-Za-z0-9_]+} $list]
 }
 
 proc trim::main {arguments} {
