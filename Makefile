@@ -8,13 +8,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PROBES := build/probes/vce_max.inc
 PATTERNS := tests/cases/pam4_28g.txt tests/cases/pam4_32g.txt
 LAYOUT := build/layout/lenmux_core.gds
+EXTRACTED := build/extracted/lenmux_core.spice
 PYTHON_EXE ?= python3
 MAGIC ?= magic
 
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test check typ trim offsets drift crossings phase patterns layout pex layout-png clean
+.PHONY: all test check typ trim offsets drift crossings phase patterns layout extract pex layout-png clean
 
 all: $(PROBES) $(LAYOUT)
 
@@ -33,6 +34,11 @@ $(LAYOUT): layout/lenmux_core.tcl build/layout/npn13G2_nx4.gds
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 		layout/lenmux_core.tcl > build/layout/lenmux_core.log 2>&1 < /dev/null
 	test -s $@ || { tail -20 build/layout/lenmux_core.log; exit 1; }
+
+$(EXTRACTED): $(LAYOUT) cells/lenmux_core.spice
+	$(SIGNOFF) extract signoff/core.toml lenmux_core
+
+extract: $(EXTRACTED)
 
 pex: $(LAYOUT)
 	$(TCLSH) tools/pex.tcl $(CORNER)
@@ -56,22 +62,22 @@ check: test $(PROBES) $(LAYOUT)
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-typ: $(PROBES)
+typ: $(PROBES) $(LAYOUT)
 	$(SIGNOFF) sim signoff/lenmux.toml pam4 --corner tt | grep -E '^pam4 tt'
 
-trim: $(PROBES)
+trim: $(PROBES) $(EXTRACTED)
 	$(TCLSH) tools/trim.tcl $(CORNER) $(TEMP) $(SEED)
 
-offsets: $(PROBES)
+offsets: $(PROBES) $(EXTRACTED)
 	$(TCLSH) tools/records.tcl offsets records/offsets.txt $(or $(SAMPLES),30) $(JOBS)
 
-drift: $(PROBES)
+drift: $(PROBES) $(EXTRACTED)
 	$(TCLSH) tools/records.tcl drift records/drift.txt $(or $(SAMPLES),20) $(JOBS)
 
-crossings: $(PROBES)
+crossings: $(PROBES) $(LAYOUT)
 	$(TCLSH) tools/crossings.tcl records/crossings.txt $(JOBS)
 
-phase: $(PROBES)
+phase: $(PROBES) $(LAYOUT)
 	$(TCLSH) tools/records.tcl phase records/phase.txt
 
 clean:

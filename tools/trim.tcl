@@ -407,6 +407,14 @@ proc trim::standalone {mode cornerName temp seed} {
     set netlist [file join $directory cells.spice]
     set channel [open $netlist w]
     foreach path [lsort [glob -directory [file join $root cells] lenmux_*.spice]] {
+        # the drawn core as extracted, as signoff simulates it
+        if {[file tail $path] eq "lenmux_core.spice"} {
+            set path [file join $root build extracted lenmux_core.spice]
+            if {![file readable $path]} {
+                close $channel
+                error "trim: no extracted core at $path (make extract)"
+            }
+        }
         set cell [open $path r]
         puts $channel [read $cell]
         close $cell
