@@ -80,7 +80,9 @@ set num_threads=1
 alterparam step_time=1
 alterparam clock_start=1
 reset
-tran 5p 9.6n 0 20p
+* a 5 ps step limit, because with 20 ps the 0.2 ns ramp at ff, 3.135 V and 85 C
+* stopped on a timestep too small in the bias stack
+tran 5p 9.6n 0 5p
 .endc
 
 .include ../build/probes/vce_max.inc

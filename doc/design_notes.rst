@@ -19,7 +19,21 @@ Gain step from the bypassed level shift
    divider, which left a 0.5 to 0.7 dB step in the gain above a few GHz with
    a tail that settled over 40 to 100 ps. A resistor across the shifted
    outputs (``xr_shift_comp``) makes it a compensated divider, flat within
-   0.1 dB to 40 GHz, for 0.3 dB of gain.
+   0.1 dB to 40 GHz in the ac bench, for 0.3 dB of gain.
+
+Slow tail from the level-shift bypasses
+   A full-scale step still settled with a tail of 3.4 to 8.3 % of the step
+   and a time constant of about 120 ps, six to seven symbols at 56 GBd. The
+   input buffer gave 1.5 to 2.4 % of it and the output driver 1.8 to 5.7 %
+   (step runs of the whole macro at each corner, clock static, self-heating
+   of the HBTs turned off, before the fix). Each compensated divider had
+   been balanced against a smaller input capacitance than its next stage
+   presents, and a 10 % step showed the same tail, so it was not
+   compression. The bypass capacitors are now 43 um in the input buffer and
+   34.5 um in the output driver, sized midway between the corners on the
+   step response. The tail left is within 0.5 % in the input buffer and
+   -2.4 to +1.9 % in the output driver, largest at slow_hot and fast_hot.
+   Gain at 1 GHz rose by 0.08 to 0.17 dB.
 
 Output driver
 -------------
@@ -46,9 +60,22 @@ Level shifts larger than planned
    to 1.41 V at the fast_hot peaks. The level shifts are 0.21 V in the input
    buffer and 0.38 V in the output driver instead of 0.16 V and 0.30 V.
 
-Self-heating drift after a full-scale step
-   The output drifts by 3.2 % over about 5 ns after a full-scale step, from
-   the self-heating of the HBTs. It is not yet corrected.
+Self-heating tail after a full-scale step
+   The output moves on in the direction of a step for tens of ns. The tail
+   is 3.3 % of a full-scale step at tt (616 mV) and 2.0 % at slow_hot
+   (537 mV), with time constants of 12.8 and 13.5 ns from a single
+   exponential fitted from 0.5 to 40 ns after the step (step run of the
+   whole macro on the schematic core, clock static, path A stepped from
+   full-scale low to high). It comes from the output pair: with the
+   self-heating of its 32 instances turned off (selft=0) the step settles
+   within 0.2 %, and turning it off in the input buffers, the core or the
+   offset DACs leaves the tail as it is. A single-emitter npn13G2 has a
+   thermal time constant of about 11 ns in the kit's model under ngspice,
+   so the pair's single-emitter instances set it. Nx=2 pair instances would
+   spread each side's power swing over twice the area, but that variant gave
+   37.6 GHz at slow_hot instead of 48.7 GHz, so the tail is kept. The
+   pam4_160 bench runs 160 symbols a path through every corner, and
+   slow_hot reads RLM 0.983 with no symbol error on the schematic core.
 
 Selector core
 -------------
@@ -89,6 +116,43 @@ Off DAC bits
    slow_cold. It carries no current, but the dc bench's least Vce of the DAC
    bit classes shows it.
 
+Overshoot and post-cursor
+   With the core on the schematic the pam4 bench reads a post-cursor of
+   -9.1 mV per level step at tt, -8.1 at slow_cold, -7.8 at fast_hot and
+   -1.4 at slow_hot, mostly from a 14 % overshoot of the core. On a short
+   pattern the post-cursor biases each level's mean by the mean of the
+   symbols before it, so RLM read 0.991 on the 48-symbol pattern and 0.971
+   on the 160-symbol one at tt, and 0.984 to 0.985 on both with the
+   post-cursor fitted out. The drawn core's peaking is set against it (see
+   Drawn core).
+
+Data-pair forward base-collector voltage
+   During the pattern the data pairs reach 0.53 V of forward
+   base-collector voltage at slow_cold and 0.49 V at tt, at the clock
+   crossing, and 0.43 V at slow_cold with the clock static (pam4 and dc
+   benches, ``vbc_most_core_data``). A single-emitter npn13G2 at 0.7 mA
+   loses 8 % of its fT at 0.5 V forward at slow_cold, 12 % at 0.6 V and
+   17 % at 0.65 V, so the pair has about 70 mV before that knee. Its margin
+   and the core tails' share the rail less 2 V_BE and the input buffer's
+   level shift. A shift 50 mV larger took the data pair to 0.48 V, but the
+   tails from 0.49 to 0.54 V forward during the pattern and their least
+   static Vce at slow_cold from 0.49 to 0.45 V (0.41 V with the inputs
+   undriven), for 0.2 GHz of bandwidth at slow_hot. The shift was left as
+   it is.
+
+Clock-edge glitch
+   With both inputs static at one level the output carries a glitch at
+   every clock crossing. At each crossing both quad halves conduct, the data
+   collectors dip, and the charge of their capacitance differs between the
+   p and n sides by the data's own current split, so the glitch grows with
+   the level (12.6 mVpp at full scale, 4.2 mVpp at a third and 0.2 mVpp at
+   zero, schematic core at tt). The pam4 bench prints it as glitch_mv: 13.2,
+   15.3, 17.2 and 12.4 mV at tt, slow_cold, slow_hot and fast_hot on the
+   schematic core. The drawn core's data collectors carry 28 fF of wiring
+   each, which raises it to about 32 mV at tt (see Drawn core). It falls at
+   the symbol boundary, away from the sampling instants, and is not yet
+   reduced.
+
 Clock amplifier
 ---------------
 
@@ -123,8 +187,10 @@ Untrimmed offset larger than the offset DAC's range
    and core data pairs are now eight or sixteen single-emitter instances a
    side at the same current density, the output follower sources and core
    split tails have 0.55 V and 0.25 V of degeneration, and the output level
-   shift is 0.31 V. The record now reads sigma 11.7 and 13.9 mV, largest
-   32 mV, for 64 more HBTs and 0.8 GHz of bandwidth at tt.
+   shift is 0.31 V. The 30-seed record then read sigma 11.7 and 13.9 mV,
+   largest 32 mV, for 64 more HBTs and 0.8 GHz of bandwidth at tt. The
+   present record, over 200 seeds with the core drawn, is in the section
+   on the offset DAC.
 
 Peaking under supply excitation after the core grew
    With the core's instances doubled the output follower peaked by 1.05 dB
@@ -176,6 +242,27 @@ Duty trim gate capacitor
    duty DAC bits; tied to vee it held the trim nodes low for tens of ns. It
    was removed.
 
+Core bias
+---------
+
+Cascode-base sink saturated at power-up
+   The gate of the sink's NMOS cascode was decoupled to vee by a 10 um
+   capacitor and charged by 50 uA, so it rose over several ns after the
+   supply ramp, and the sink's HBT saturated with its base-collector
+   junction up to 1.0 V forward for about 2 ns (pam4 power-up run, 1.0 V at
+   tt and 1.02 V at slow_cold). A 4 um capacitor from the gate to vcc now
+   lifts the gate with the ramp, which leaves 0.58 to 0.66 V over the four
+   corners for a few hundred ps.
+
+Tail reference overshoot at power-up
+   The saturated sink's base current had been loading the tail reference.
+   Without it the reference overshot to 1.49 V at slow_cold (1.15 V
+   settled), the tails ran at about twice their current for a nanosecond,
+   and the core's output drop put 1.40 V on the output followers. The
+   start-up capacitor is 7 um instead of 8 um, which gives 1.34 V at
+   slow_cold and 1.32 V at tt. At 6 um the tails are late at fast_hot and
+   reach 1.35 V.
+
 Testbenches
 -----------
 
@@ -206,3 +293,208 @@ Duty read from medians of the samples
    above and below the mean. At 28 GHz the output spends nearly half of each
    period on its edges, so a 60 % duty read 57.7 % in the reader's own test.
    The levels are now the mean peaks of the high and low intervals.
+
+Vce not read after every run
+   The pam4 bench read the largest Vce after its power-up and pattern runs
+   only, and the delay run's largest Vce at fast_hot was 0.6 mV above the
+   printed figure (an offset DAC bit). Every run of the pam4, pam4_64 and
+   pam4_160 benches, both transfer sweeps of the dc bench, the three step
+   transients of the ef bench and every operating point and transient of
+   the trim now print vce_max_v, and each is held to 1.5 V by a row. The
+   sweeps reach 0.6 V differential at the pins, three times full scale,
+   where the swept input follower sees 1.44 V at slow_cold. The ac bench's
+   operating points are the dc bench's "a selected" and "b selected" states
+   (the same sources and load at zero input), and at tt all 166 class
+   figures of the two agreed within 3 uV.
+
+Pattern run started away from its thermal mean
+   The pattern run started from an operating point with both inputs at
+   full-scale low, and the die then warmed toward the pattern's mean through
+   the 48 symbols, so the levels drifted by 5.4 mV/ns at tt (least-squares
+   drift of the samples). Each path now rests at its pattern's mean level
+   until its first symbol. The drift left is 0.5 mV/ns at tt and -0.8 mV/ns
+   at slow_hot on the schematic core, and below 0.1 mV/ns on the 160-symbol
+   pattern.
+
+Pattern breakpoints in the power-up run
+   The pattern sources started at the beginning of every run, so their
+   breakpoints fell into the power-up run, and the 160-symbol pattern put
+   them across the supply ramp, where the slow_hot run stopped with
+   "timestep too small". Runs 1 and 2 now place the pattern at 20 ns,
+   beyond their end.
+
+Drawn core
+----------
+
+Split-tail emitter nets left unnamed by the extraction
+   signoff names an extracted net after the schematic only where the match
+   is unique. The 32 split-tail emitter nets are interchangeable, so they
+   came out as ``emitter_...``, and every probe of a tail's Vce
+   (``v(xdut.xcore.deg_a1p)``) failed. Each emitter strap now carries a
+   label with its tail's schematic name.
+
+TopVia1 enclosure
+   The first vcc via stacks filled the whole width of the TopMetal1 bus,
+   which must enclose TopVia1 by 0.42 um (TV1.d, 12 errors). The stacks now
+   stop 0.5 um inside the bus.
+
+Peaking from the split-tail buses
+   In the first channel the two split-tail buses ran side by side with the
+   input buses, which put 15.8 fF between ofsa_p and ofsa_n, across R_deg,
+   and the gain at 28 GHz rose to 3.7 dB above the gain at 1 GHz (0.7 dB on
+   the schematic). Each split-tail bus now lies beside its own side's input
+   bus, and one strap ties each data emitter to the tail collector below it.
+
+Output follower peaking under supply excitation
+   With the core first drawn the ef bench gave 3.43 dB of peaking at tt on
+   the n output follower, in the runs that drive the supply. The
+   data-collector and split-tail nets follow vcc, and their capacitance to
+   the substrate drew supply ripple through the core loads, which put a
+   notch near 45 GHz into the core output's supply response. The clock,
+   collector and input buses now run over n-well tied to vcc, with vcc
+   shields on both sides of the collector pair, so most of that capacitance
+   goes to vcc.
+
+Buses across one row of sixteen
+   The first drawn core placed each array as one row of sixteen instances,
+   with split-tail, data-collector and input buses 114 um long, and the
+   pam4 bench at tt read RLM 0.9687 with the core extracted against 0.9925
+   on the schematic. With every wiring capacitance of the extracted core
+   removed it read 0.9925 again. Each array is now two rows of eight: a
+   column holds two data instances and two tails of one polarity, stacked
+   and abutting, and the columns run p n n p, mirrored about the centre. The
+   buses are 60 um long, each split-tail net fell from 33 to 23 fF, each
+   data-collector net from 39 to 28 fF and each input net from 24 to 13 fF,
+   and the cell from 14,700 to 11,600 um2. Most of what is left on the
+   split-tail nets is the strap down each column and the kit cell's own
+   emitter metal.
+
+Input nets and RLM
+   In pam4 runs at tt on the extracted netlist with chosen capacitances
+   removed, the input nets weighed as much as the split-tail nets, and
+   without their wiring RLM rose by 0.009 while the ac response did not
+   move. The in_p and in_n buses first ran side by side with 5.9 fF between
+   them. The p buses now run between the two data rows and the n ones
+   between the outer data row and the tails, which leaves 0.5 fF between
+   the input nets and 1.5 fF between the split-tail nets.
+
+Floating collector shield
+   When the split-tail channel lost its n-well the vcc spines were cut back
+   to the last n-well tap and no longer reached the inner vcc shield of the
+   collector channel. LVS passed, because a floating wire with no device on
+   it changes no connection, but the extraction showed the shield as an
+   unnamed net with 3.2 fF to col_a_n. The spines now run to the shield.
+
+Clock into the tail bias
+   The narrower core first put the tail_bias join 0.7 um beside the ck_p
+   join (1.7 fF), and with the clock driven at its crossing the ef bench
+   gave 0.94 dB of peaking on the p output follower at slow_cold. The join
+   now runs 3.3 um from the ck_p join (0.35 fF).
+
+Feedthrough through the quads
+   Feedthrough at 28 GHz was -44.2 dB at tt with the core first extracted,
+   against -66.5 dB on the schematic. About 1 fF between each quad's
+   collector and emitter couples the inactive cell's collectors into the
+   quad sums, and the off quads of one cell feed it into sum_n and sum_p
+   with opposite signs, so it does not cancel. The collector via stacks now
+   stand 1.6 um from the emitter bar instead of 0.3 um, which brings the
+   coupling to 0.75 fF. The rest lies inside the kit's Nx=4 cell, whose
+   collector bar runs 0.25 um from the emitter fingers, and cancelling it
+   would take an equal coupling from each collector net to the other quad
+   sum, 21 um away.
+
+Peaking and overshoot of the extracted core
+   With the core first extracted the gain at 28 GHz stood 1.65 dB above the
+   gain at 1 GHz at tt (2.37 dB at slow_cold), and a 200 mV differential
+   input step overshot by 20 % at tt, against 10.6 % with the core's wiring
+   removed (a step deck on the ac bench's circuit, run by hand). R_deg is
+   now 0.9 um long instead of 1.05 um, and a 2.6 by 2.6 um cap_cmim (about
+   10 fF) from each core output and each dummy load to vcc sits under the
+   vcc band. The 28 GHz gain is then 0.56, 1.02, 0.20 and -0.01 dB above
+   the 1 GHz gain at tt, slow_cold, slow_hot and fast_hot, the step
+   overshoots by 9.7 % at tt, the gain rises by 0.9 dB, and the bandwidth
+   at slow_hot falls from 56 to 48 GHz. Output capacitance alone (10 to
+   30 fF) flattened the response but left RLM at tt at 0.981, R_deg at
+   0.9 um alone left 13 % overshoot, R_deg at 0.8 um with 10 fF gave
+   46.6 GHz at slow_hot, and R_deg at 1.2 um gave RLM 0.977 at tt. At tt
+   RLM is limited by the inner levels' spacing, which capacitance on the
+   split-tail, input and collector nets spoils, and at slow_hot by
+   compression, which a shorter R_deg worsens.
+
+Trim
+----
+
+Trim CPU time
+   A trim at tt took 145 CPU-seconds a seed: 15 operating points (one only
+   to read the supply, code 16 twice a path and once more after each
+   search) and five or six duty transients of 663 ps with 3 settling and
+   6 measured periods a half. A run of 30 periods a half at slow_hot, seed
+   3, showed the output's duty within 0.04 % of its settled value one period
+   after the clock starts and within the first period after the swap. Each
+   half now settles for 2 periods and measures 3 (377 ps in all), the code
+   pins follow vcc through the testbench's own sources, so no operating
+   point is spent on reading the supply, and the search reuses the offset at
+   code 16. The search and its last step are unchanged. The trim now takes
+   100 CPU-seconds a seed at tt. With the former windows and the present
+   ones the trim chose the same codes and offsets at tt, seeds 1 and 3, and
+   at slow_hot, seed 3, and the duty error moved by at most 0.01 % of the
+   period.
+
+KLU not used in the trim
+   KLU made an operating point of the macro about 40 % faster and a
+   transient about 16 % faster, but it prints a singular-matrix warning on
+   the first Newton pass of every operating point, which the trim takes for
+   a failed simulation. The trim keeps the default solver.
+
+Offset DAC
+----------
+
+Correction shrinking with temperature
+   Parts trimmed at 27 C and held read up to 3.46 mV at 85 C and 3.39 mV at
+   -5 C (``make drift SAMPLES=10`` on the schematic core before the
+   change). At tt without mismatch the offset DAC's current a step held
+   within 0.2 % from -5 to 85 C, while the output change a step fell from
+   3.16 to 2.83 mV. The core's share fell by 2.4 % and the output driver's
+   gain by 8.2 %, because the emitter resistance of their pairs rises with
+   temperature: V_T/I rises in proportion to absolute temperature and
+   outweighs the model's 28.5 ohm, which falls by about 7 % from 27 to 85 C.
+   The DAC's reference now runs at eight times a bit's current density.
+   Part of each bit's 0.12 V emitter drop is then V_T ln 8 and the
+   reference's extra drop on its own emitter resistance, the same two terms,
+   so the bit currents rise with temperature (11.74, 12.19 and 12.98 uA a
+   step at -5, 27 and 85 C). The output change a step then reads 3.382,
+   3.380 and 3.347 mV (1.0 % from 27 to 85 C, against 7.0 % before), and the
+   reference draws 0.68 mA more a path.
+
+Offset DAC start-up with the wider mirror
+   The reference's eight times wider PMOS puts four times the gate area on
+   the DAC's ib node, which followed vcc up during a 0.2 ns ramp and left
+   the bits off just after it. With the 4 um start capacitor the bits saw
+   1.39 V at fast_hot (pam4 power-up run). A start capacitor scaled with
+   the gate area (8.4 um) stopped that run on a timestep too small, and a
+   6 um one, set on the offset DAC instances, gives 1.33 V at fast_hot.
+
+DAC range and rail share
+   Over 200 seeds at tt on the schematic core, the untrimmed output offset
+   had sigma 13.75 mV on path A and 14.02 mV on path B. With the first DAC
+   (unit 11 uA, -48.7 to +45.7 mV from code 16 at tt) a normal fit put
+   0.089 % and 0.113 % of parts at a rail code. The unit is now 12 uA,
+   which with the new reference gives -53.3 to +50.0 mV at tt with the core
+   drawn, a step of 3.33 mV. A code ends at a rail for an offset above
+   51.6 mV or below -48.4 mV. The offsets record (``make offsets
+   SAMPLES=200``, core extracted) reads sigma 13.96 and 13.76 mV, mean 3.1
+   and 2.3 mV, largest 48.8 and 37.5 mV, none of the 200 beyond a rail, and
+   a normal fit puts 0.037 % and 0.028 % of parts at a rail code.
+
+Drift of a trimmed part
+   DRIFT_TEXT
+
+Crossed corners
+---------------
+
+CROSS_TEXT
+
+CPU time
+--------
+
+CPU_TEXT

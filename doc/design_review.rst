@@ -6,7 +6,8 @@ and were given only the requirements and the plan. They worked concrete cases
 by hand from the kit's model cards, and nothing was simulated in the review.
 Each finding below was folded into the plan and is now covered by the test or
 run in its last column. A second review of the plan added cases S1 to S3,
-and a review of the drawn core and the model added D1 to D5.
+a review of the drawn core and the model added D1 to D5, and a review of
+the built macro at revision cbbb6bf added C1 to C6.
 
 .. list-table::
    :header-rows: 1
@@ -169,3 +170,57 @@ and a review of the drawn core and the model added D1 to D5.
      - ``make eye`` trims the part at its seed before it takes the model's
        parameters.
      - Not built yet. ``make eye`` is listed in signoff/pending.
+   * - C1
+     - moderate
+     - The largest-Vce probe followed the power-up and pattern runs of the
+       pam4 bench but not its delay run, whose largest Vce at fast_hot was
+       0.6 mV above the printed figure.
+     - Every run of every bench that drives the macro prints vce_max_v: the
+       three pam4 runs, both dc sweeps and its static states, the ef step
+       transients and every operating point and transient of the trim. The
+       ac bench's operating points are the dc bench's static states.
+     - ``pam4.vce_max_v`` (locked row vce), ``dc.vce_max_v`` (vce_static),
+       ``ef.vce_max_v`` (vce_ef), ``trim.vce_max_v`` (vce_trim),
+       ``pam4_64.vce_max_v`` (vce_pam4_64) and ``pam4_160.vce_max_v``
+       (vce_long) at every corner.
+   * - C2
+     - moderate
+     - The pattern run started with both inputs at full-scale low, so the
+       die warmed through the pattern and the levels drifted by about
+       5.5 mV/ns at tt.
+     - Each path rests at its pattern's mean level until its first symbol.
+     - ``pam4.drift_mv_per_ns`` at every corner.
+   * - C3
+     - moderate
+     - A post-cursor of about -8.5 mV per level step made RLM depend on the
+       pattern (0.991 on 48 symbols, 0.975 on 160 at tt), and the bench did
+       not show it.
+     - The pam4 benches print the inner eye height and the post-cursor.
+       The level-shift bypasses were resized for a flat step, and the drawn
+       core's degeneration and output capacitance for its least overshoot.
+     - ``pam4.inner_eye_mv``, ``pam4.postcursor_mv`` and the rows rlm_long
+       and function_long on the 160-symbol pam4_160 bench, at every corner.
+   * - C4
+     - moderate
+     - The output drifted by 3.2 % over 5 ns after a full-scale step, from an
+       unnamed block.
+     - The tail is the output pair's self-heating (3.3 % at tt, 12.8 ns).
+       It is kept, and its size and time constant are in the design notes.
+     - rlm_long and function_long at every corner, slow_hot among them.
+   * - C5
+     - moderate
+     - The core data pairs ran at up to 0.53 V of forward base-collector
+       voltage at slow_cold, and the cascode-base sink was forward-biased
+       by about 1 V after the supply ramp, which the Vce rule cannot see.
+     - The dc and pam4 benches print the largest forward base-collector
+       voltage of each device class. The sink's cascode gate is lifted with
+       the supply ramp. The data pair's margin is about 70 mV before its fT
+       knee, and a larger margin would come out of the tails' headroom.
+     - ``dc.vbc_most_*`` and ``pam4.vbc_most_*`` at every corner.
+   * - C6
+     - minor
+     - The output carries a glitch of about 15 mVpp at every clock crossing
+       with both inputs static, and no bench measured it.
+     - The pam4 benches print it. The quads and the data collectors are
+       drawn mirrored about the core's axis.
+     - ``pam4.glitch_mv`` at every corner.
