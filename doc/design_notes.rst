@@ -487,7 +487,28 @@ DAC range and rail share
    a normal fit puts 0.037 % and 0.028 % of parts at a rail code.
 
 Drift of a trimmed part
-   DRIFT_TEXT
+   Each part of ``make drift`` is trimmed at tt, 3.3 V and 27 C, and its
+   codes are held at -5 and 85 C and at 3.135 and 3.465 V in the same
+   simulator session, so that it keeps its mismatch draw. Fresh runs at -5
+   and 85 C read the same offsets at code 16 within 0.03 mV. On the
+   schematic core, before the core was drawn, every figure of 20 parts was
+   within its limit (worst 2.99 mV at 85 C), where the DAC before the
+   change above had put three figures of 10 parts outside it.
+
+   With the core drawn (records/drift.txt) one figure of the 20 parts is
+   outside the 3 mV limit: seed 5 reads 3.25 mV on path B at 85 C. The
+   other worst figures are 2.28 mV at -5 C, 1.66 mV at 27 C and 1.77 mV at
+   the supply ends, and the duty error stays within 0.85 % of the period
+   everywhere. The part reads 1.34 mV at test, at code 5, and its
+   untrimmed offset rises from 37.5 to 38.6 mV at 85 C. Over the 20 parts
+   the untrimmed offset moves by 1.5 % of itself from 27 to 85 C, with a
+   spread of 0.6 mV about that law. The correction moves by 0.37 mV at
+   every code below 16, because the DAC's three low bits run at one eighth
+   to one half of the other bits' emitter density and gain 1.2 to 2.2 % on
+   them from 27 to 85 C, and by about 1 % of itself besides. A DAC-only run
+   at tt with the reference at sixteen times a bit's density (instead of
+   eight) left the low bits' gain at 1.1 to 1.8 %, so the miss is listed
+   in signoff/pending and not mended.
 
 Crossed corners
 ---------------

@@ -138,12 +138,17 @@ proc probes::vce_max {hbts} {
     return $lines
 }
 
-proc probes::vce_classes {hbts} {
+proc probes::by_class {hbts} {
     set classes [dict create]
     foreach hbt $hbts {
         lassign $hbt path cell instance c b e
         dict lappend classes [probes::class $cell $instance] $hbt
     }
+    return $classes
+}
+
+proc probes::vce_classes {hbts} {
+    set classes [probes::by_class $hbts]
     set lines [list ".control"]
     foreach class [lsort [dict keys $classes]] {
         set first 1
@@ -168,11 +173,7 @@ proc probes::vce_classes {hbts} {
 # current plot, from the terminal nodes. It works on an operating point, a
 # sweep or a transient alike.
 proc probes::vbc_classes {hbts} {
-    set classes [dict create]
-    foreach hbt $hbts {
-        lassign $hbt path cell instance c b e
-        dict lappend classes [probes::class $cell $instance] $hbt
-    }
+    set classes [probes::by_class $hbts]
     set lines [list ".control"]
     foreach class [lsort [dict keys $classes]] {
         set first 1
