@@ -513,7 +513,21 @@ Drift of a trimmed part
 Crossed corners
 ---------------
 
-CROSS_TEXT
+The ac, dc, ef, pam4 and trim benches ran once at six crossings that the
+specification's ranges allow (``make crossings``, records/crossings.txt,
+core extracted): slow transistors at 3.465 V and -5 C, fast transistors at
+3.135 V and 85 C, and typical MOS at 3.3 V and 27 C with the passives and
+the HBTs at each end, together and crossed. The first run stopped the
+power-up run of the pam4 bench with fast transistors at 3.135 V and 85 C on
+a timestep too small in the bias stack, during the 0.2 ns supply ramp. The
+same deck with a step limit of 5 ps instead of 20 ps ran through, so the
+pam4 benches' power-up run now uses it. In the record every row is met at
+every crossing. The closest figures are the largest Vce of the pam4 bench,
+1.456 V with slow transistors at 3.465 V and -5 C (core split tails just
+after the supply ramp, while the tail reference is still rising), the
+largest static Vce, 1.438 V there, the emitter-follower peaking, 0.90 dB
+with the passives wcs and the HBTs bcs, and the RLM, 0.986 with fast
+transistors at 3.135 V and 85 C.
 
 CPU time
 --------

@@ -1,7 +1,9 @@
 #!/usr/bin/env tclsh
 # usage: tclsh tools/records.tcl offsets|drift|phase RECORD [SAMPLES [JOBS]]
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tools corner.tcl]
+foreach library {corner wave} {
+    source [file join $root tools $library.tcl]
+}
 
 namespace eval records {
     variable active 0
@@ -345,12 +347,22 @@ proc records::phase {path} {
     set skews {-5e-12 -2.5e-12 0 2.5e-12 5e-12}
     set lines [list "skew_ps rlm symbol_errors"]
     set clean {}
-    foreach skew $skews {
-        set output [exec signoff sim [file join $::root signoff lenmux.toml] pam4 --corner tt \
-            --at phase_skew=$skew 2>@1]
-        if {![regexp {rlm=([-0-9.e+]+)} $output -> rlm] || ![regexp {symbol_errors=(\d+)} $output -> errors]} {
-            error "phase: no rlm or symbol_errors at skew $skew:\n$output"
+    foreach skew $skews index {1 2 3 4 5} {
+        # the figures come from the post script's own log in the run folder
+        set folder [file join $::root build phase skew$index]
+        file delete -force $folder
+        exec signoff sim [file join $::root signoff lenmux.toml] pam4 --corner tt \
+            --at phase_skew=$skew --out $folder 2>@1
+        set logs [glob -nocomplain [file join $folder spec pam4 * post.log]]
+        if {[llength $logs] != 1} {
+            error "phase: [llength $logs] post logs at skew $skew in $folder"
         }
+        set figures [wave::figures [lindex $logs 0]]
+        if {![dict exists $figures rlm] || ![dict exists $figures symbol_errors]} {
+            error "phase: no rlm or symbol_errors at skew $skew in [lindex $logs 0]"
+        }
+        set rlm [dict get $figures rlm]
+        set errors [dict get $figures symbol_errors]
         lappend lines [format "%.1f %s %s" [expr {$skew * 1e12}] $rlm $errors]
         if {$errors == 0} {
             lappend clean [expr {$skew * 1e12}]
