@@ -529,7 +529,38 @@ largest static Vce, 1.438 V there, the emitter-follower peaking, 0.90 dB
 with the passives wcs and the HBTs bcs, and the RLM, 0.986 with fast
 transistors at 3.135 V and 85 C.
 
+Phase window
+------------
+
+``make phase`` on revision d5eb984 (core extracted, tt) swept the
+clock-to-data skew over -5, -2.5, 0, 2.5 and 5 ps: RLM 0.987, 0.988, 0.989,
+0.989 and 0.976, with no symbol error at any step (records/phase.txt). The
+RLM drops at +5 ps, the edge of the sweep, and nothing was changed for it.
+
 CPU time
 --------
 
-CPU_TEXT
+CPU-minutes of one run of each bench at tt, one ngspice thread
+(``signoff sim signoff/lenmux.toml BENCH --corner tt -j 1``, the trim over
+its five seeds), both revisions run side by side on 2026-12-20 on the same
+loaded machine. Before is revision cbbb6bf (core schematic with estimated
+wire loads), after is revision d5eb984 (core extracted, Vce read after every
+run, the thermal preamble of the pattern run, the trim on operating points
+and shorter duty transients).
+
+======== ====== =====
+Bench    Before After
+======== ====== =====
+ac        0.32   0.30
+dc        1.56   1.83
+ef        1.51   1.78
+pam4      2.54   3.23
+pam4_64   2.60   3.40
+pam4_160    --   6.86
+trim     18.64  14.12
+======== ====== =====
+
+The trim is 24 % cheaper; dc, ef, pam4 and pam4_64 grew by 17 to 31 % with the
+extracted core's nodes, the Vce reads and the preamble, and pam4_160 is new.
+Signoff runs each at four corners.
+

@@ -6,13 +6,15 @@ The selector is a linearized Gilbert selector: one emitter-degenerated Gilbert c
 
 ```
  ina_p/n --> inbuf --+
-                     +--> core --> outdrv --> out_p/n --> 100 ohm load
- inb_p/n --> inbuf --+     ^
-                           | clock to the quads
- ck_p/n  --> clkamp -------+
-              ^ dcc[4:0]      ofsa[4:0], ofsb[4:0] --> idac --> core tails
+                     +--> core [drawn] --> outdrv --> out_p/n --> 100 ohm load
+ inb_p/n --> inbuf --+     ^       ^
+                           |       +-- core_bias (tail mirror, cascode gate chain, cascode-base string)
+ ck_p/n  --> clkamp -------+ clock to the quads
+              ^ dcc[4:0]      ofsa[4:0], ofsb[4:0] --> idac --> core split tails
  iref    --> bias --> every block
 ```
+
+The selector core (both Gilbert cells, quads, output and dummy cascodes and loads, and the tail reference) is drawn by hand in layout/lenmux_core.tcl and extracted with its parasitic capacitance, and every bench of the macro simulates the extracted core. The other blocks are schematics with estimated wire loads on the nets that would leave them.
 
 ## Results
 
@@ -37,8 +39,6 @@ Every figure below is from the schematic (transistors with estimated wire loads;
 | Stretch: RLM at 64 GBd | at least 0.97 | 0.989 | 0.993 | 0.981 | 0.984 | pam4_64 |
 | Model against transistors, RLM | at most 0.02 | not built | | | | model |
 
-The specification measures bandwidth and feedthrough with the core extracted; until the core is drawn they are judged on the schematic, and signoff/pending says so.
-
 ## Ports
 
 | Pin | Direction | Level and function |
@@ -56,7 +56,11 @@ The full iref must flow for at least 4 ns before VCC rises through 1.5 V and mus
 
 ## Use
 
-`make typ` runs the pam4 bench at the typical corner and prints the four output levels and the RLM. `make trim CORNER=tt TEMP=27 SEED=1` runs production trim on the transistor netlist and prints both codes and the residuals before and after trim. `make offsets` and `make phase` write the records of untrimmed offsets and of the clock-to-data phase window under records/.
+`make typ` runs the pam4 bench at the typical corner and prints the four output levels and the RLM. `make trim CORNER=tt TEMP=27 SEED=1` runs production trim on the macro with the extracted core and prints both codes and the residuals before and after trim.
+
+`make layout` draws the selector core with Magic (build/layout/lenmux_core.gds), `make extract` extracts it as signoff does, `make pex` runs the ac bench at one corner (`CORNER=tt`) on the extracted core beside the schematic and prints bandwidth and feedthrough of both paths, and `make layout-png` remakes doc/lenmux_core_layout.png.
+
+The records under records/ come from longer targets, run outside CI: `make offsets SAMPLES=200` (untrimmed offsets over mismatch seeds), `make drift` (20 parts trimmed at 27 C with their codes held at -5 and 85 C), `make crossings` (the shortest benches at the crossed corners that the specification's ranges allow) and `make phase` (the clock-to-data phase window). `JOBS=N` runs the seeds or crossings N at a time, one ngspice thread each.
 
 `make check` is the test command: it runs the tests of the project's measurement and search code (`make test`) and then `signoff run` on every configuration in signoff/. The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Tcl 8.6 and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. Rows that are not met yet, and parts of the specification that are not built yet, are listed in signoff/pending.
 
@@ -69,5 +73,6 @@ The full iref must flow for at least 4 ns before VCC rises through 1.5 V and mus
 | tools/ | Tcl: pattern generator, readers of bench output, trim search, probe lists |
 | tests/ | tcltest files, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| layout/ | the Magic script of the drawn core, the KLayout script of its four-emitter HBT cell and the generator of its picture |
+| doc/ | design review, design notes and the picture of the drawn core |
 | records/ | records of the longer make targets |
