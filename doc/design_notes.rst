@@ -421,6 +421,21 @@ Peaking and overshoot of the extracted core
    split-tail, input and collector nets spoils, and at slow_hot by
    compression, which a shorter R_deg worsens.
 
+
+Stretch RLM at 64 GBd missed at slow_hot
+   With the core extracted the pam4_64 bench reads RLM 0.965 at slow_hot
+   against the stretch row's 0.97 (.ci/run of revision 8b26994), where the
+   schematic core read 0.981 (revision 7580256); the other corners read
+   0.987 to 0.990. The levels there are -279.6, -94.1, 100.3 and 286.8 mV:
+   the outer levels come in by 5.0 and 4.1 mV against the 56 GBd bench at
+   the same corner (-284.6 and 290.9 mV, another pattern) while the inner
+   ones hold within 0.4 mV, the inner eye is 142.8 mV and the post-cursor
+   +6.1 mV (+1.6 mV at 56 GBd). That points to the outer levels not being
+   reached within a 15.6 ps symbol; no step run has shown it. The drawn core
+   was tuned for its least overshoot at tt, and slow_hot has the least
+   bandwidth (48.5 GHz). No attempt has been made at this row yet; a
+   stretch row gates nothing, and the miss is listed in signoff/pending.
+
 Trim
 ----
 
@@ -564,3 +579,11 @@ The trim is 24 % cheaper; dc, ef, pam4 and pam4_64 grew by 17 to 31 % with the
 extracted core's nodes, the Vce reads and the preamble, and pam4_160 is new.
 Signoff runs each at four corners.
 
+The whole .ci/run of revision 8b26994 on a clean clone with an empty HOME
+took 25 min 43 s of wall time and 163 CPU-minutes (user and system time of
+``/usr/bin/time``, 8 cores, no other run): the tests, signoff/core.toml
+(DRC, LVS, extraction, the ac bench at four corners and the layout fault,
+about 1.3 minutes) and signoff/lenmux.toml (spec 23 minutes, the two faults
+1.6 minutes). Before the drawn core, at revision cbbb6bf, it took 35 minutes
+and 164 CPU-minutes ("Facts and traps of signoff, ngspice and the kit",
+section CPU).

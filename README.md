@@ -18,26 +18,29 @@ The selector core (both Gilbert cells, quads, output and dummy cascodes and load
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads; no layout is drawn yet), from one `signoff run signoff/lenmux.toml` of revision 7580256, worst case at each corner. Trim rows are the worst of five fixed mismatch seeds. The corners are in the locked limits: tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -5 C), slow_hot (ss, 3.135 V, 85 C) and fast_hot (ff, 3.465 V, 85 C).
+Every figure below is from the .ci/run of revision 8b26994 on a clean clone on 2026-12-20 (`signoff run signoff/lenmux.toml`, SIGNOFF OPEN with only the model's row open), worst case at each corner. In every bench the selector core is extracted from its layout with its wiring capacitance (457 fF; wire resistance is not extracted) and the other blocks are schematics with estimated wire loads, so each figure is marked "core extracted". Bandwidth and feedthrough, which the specification measures on the extracted core, give the same worst figures and ranges in `signoff run signoff/core.toml` of that run, which also passed DRC and LVS of the drawn core. Trim rows are the worst of five fixed mismatch seeds. The corners are in the locked limits: tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -5 C), slow_hot (ss, 3.135 V, 85 C) and fast_hot (ff, 3.465 V, 85 C).
 
-| Row | Limit | tt | slow_cold | slow_hot | fast_hot | Bench |
-|---|---|---|---|---|---|---|
-| Bandwidth, pins to loaded output (GHz) | at least 32 | 68.5 | 64.8 | 48.8 | 67.2 | ac |
-| Gain at 1 GHz (dB) | at least 0 | 3.45 | 3.07 | 2.12 | 3.54 | ac |
-| Static deviation over 600 mVppd (%) | at most 4 | 0.24 | 0.20 | 0.31 | 0.30 | dc |
-| Inactive-input feedthrough at 28 GHz (dB) | at most -30 | -66.5 | -61.3 | -66.2 | -69.3 | ac |
-| RLM at 56 GBd | at least 0.92 | 0.991 | 0.994 | 0.988 | 0.986 | pam4 |
-| Symbol errors at 56 GBd | 0 | 0 | 0 | 0 | 0 | pam4 |
-| Offset after trim (mV) | at most 3 | 1.04 | 1.43 | 1.34 | 1.54 | trim |
-| Duty error after trim (% of the period) | at most 1 | 0.56 | 0.51 | 0.52 | 0.73 | trim |
-| Power while interleaving (mW) | at most 580 at tt | 404 | | | | pam4 |
-| Largest Vce from power-up on (V) | at most 1.5 | 1.28 | 1.32 | 1.23 | 1.28 | pam4 |
-| Largest Vce, static and undriven states (V) | at most 1.5 | 1.18 | 1.24 | 1.15 | 1.22 | dc |
-| Emitter-follower peaking (dB) | at most 1 | 0.39 | 0.44 | 0.33 | 0.29 | ef |
-| Emitter-follower ripple after a step (mV) | at most 1 | 0.63 | 0.67 | 0.52 | 0.51 | ef |
-| Stretch: bandwidth (GHz) | at least 45 | 68.5 | 64.8 | 48.8 | 67.2 | ac |
-| Stretch: RLM at 64 GBd | at least 0.97 | 0.989 | 0.993 | 0.981 | 0.984 | pam4_64 |
-| Model against transistors, RLM | at most 0.02 | not built | | | | model |
+| Row | Limit | tt | slow_cold | slow_hot | fast_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|---|
+| Bandwidth, pins to loaded output (GHz) | at least 32 | 69.3 | 64.3 | 48.5 | 69.1 | ac | core extracted |
+| Gain at 1 GHz (dB) | at least 0 | 4.47 | 4.14 | 3.21 | 4.51 | ac | core extracted |
+| Static deviation over 600 mVppd (%) | at most 4 | 0.24 | 0.20 | 0.31 | 0.30 | dc | core extracted |
+| Inactive-input feedthrough at 28 GHz (dB) | at most -30 | -46.4 | -45.6 | -44.6 | -46.7 | ac | core extracted |
+| RLM at 56 GBd | at least 0.92 | 0.989 | 0.993 | 0.983 | 0.986 | pam4 | core extracted |
+| Symbol errors at 56 GBd | 0 | 0 | 0 | 0 | 0 | pam4 | core extracted |
+| Offset after trim (mV) | at most 3 | 1.34 | 1.58 | 1.13 | 1.57 | trim | core extracted |
+| Duty error after trim (% of the period) | at most 1 | 0.19 | 0.43 | 0.24 | 0.29 | trim | core extracted |
+| Power while interleaving (mW) | at most 580 at tt | 409 | | | | pam4 | core extracted |
+| Largest Vce from power-up on (V) | at most 1.5 | 1.35 | 1.33 | 1.34 | 1.43 | pam4 | core extracted |
+| Largest Vce, static and undriven states (V) | at most 1.5 | 1.40 | 1.44 | 1.37 | 1.42 | dc | core extracted |
+| Emitter-follower peaking (dB) | at most 1 | 0.55 | 0.60 | 0.49 | 0.45 | ef | core extracted |
+| Emitter-follower ripple after a step (mV) | at most 1 | 0.63 | 0.67 | 0.52 | 0.51 | ef | core extracted |
+| RLM over 160 symbols at 56 GBd (project row) | at least 0.92 | 0.974 | 0.984 | 0.981 | 0.970 | pam4_160 | core extracted |
+| Stretch: bandwidth (GHz) | at least 45 | 69.3 | 64.3 | 48.5 | 69.1 | ac | core extracted |
+| Stretch: RLM at 64 GBd | at least 0.97 | 0.990 | 0.989 | 0.965, missed | 0.987 | pam4_64 | core extracted |
+| Model against transistors, RLM | at most 0.02 | not built | | | | model | |
+
+The stretch RLM at 64 GBd, met on the schematic core (0.981 at slow_hot, revision 7580256), is missed at slow_hot with the core extracted; a stretch row gates nothing, and the miss is listed in signoff/pending. The crossed corners, the 200-seed offset record, the drift of trimmed parts over temperature and the phase window are in records/ and in the design notes.
 
 ## Ports
 
