@@ -433,8 +433,31 @@ Stretch RLM at 64 GBd missed at slow_hot
    +6.1 mV (+1.6 mV at 56 GBd). That points to the outer levels not being
    reached within a 15.6 ps symbol; no step run has shown it. The drawn core
    was tuned for its least overshoot at tt, and slow_hot has the least
-   bandwidth (48.5 GHz). No attempt has been made at this row yet; a
-   stretch row gates nothing, and the miss is listed in signoff/pending.
+   bandwidth (48.5 GHz). Runs of pam4_64 at slow_hot on revision beb3b3b,
+   one at a time with ``signoff sim``:
+
+   * Attempt 1, the core's output capacitance: cap_cmim 2.2 and 1.8 um
+     square instead of 2.6 (layout and schematic) gave RLM 0.9656 and
+     0.9661, bandwidth 49.6 and 50.5 GHz; at tt RLM 0.990 at both rates.
+   * Attempt 2, the core's degeneration: R_deg 1.0 and 1.05 um instead of
+     0.9 gave RLM 0.9652 and 0.9649 (0.992 and 0.993 at tt, with 0.6 and
+     0.9 dB less gain).
+   * The schematic core (``--schematic``, no wire loads) reads 0.968, so
+     the core's layout costs little of the miss.
+   * Re-reading the waveform of the .ci/run of revision 8b26994 with the
+     pam4 reader at sample instants moved by -2, +2 and +4 ps
+     gives RLM 0.944, 0.967 and 0.941, with the inner eye 78, 96 and
+     -26 mV against 143 mV at the bench's instant, so the bench samples
+     at the eye's centre and the eye is about 8 ps wide at slow_hot.
+   * Moving the data against the clock (``--at phase_skew``) by -4, -2,
+     +2 and +4 ps gives RLM 0.978, 0.976, 0.947 and 0.926, all free of
+     symbol errors.
+
+   The miss follows the timing of the selection within the symbol and not
+   the core's load or degeneration; the clock path at 32 GHz and slow_hot
+   is the next place to look. Neither change was kept. The row stays listed
+   in signoff/pending with its figure of 0.965 until the rest of the
+   specification is built; a stretch row gates nothing.
 
 Trim
 ----
