@@ -40,7 +40,7 @@ Every figure below is from the .ci/run of revision 8b26994 on a clean clone on 2
 | Stretch: RLM at 64 GBd | at least 0.97 | 0.990 | 0.989 | 0.965, missed | 0.987 | pam4_64 | core extracted |
 | Model against transistors, RLM | at most 0.02 | not built | | | | model | |
 
-The stretch RLM at 64 GBd, met on the schematic core (0.981 at slow_hot, revision 7580256), is missed at slow_hot with the core extracted; a stretch row gates nothing, and the miss is listed in signoff/pending. The crossed corners, the 200-seed offset record, the drift of trimmed parts over temperature and the phase window are in records/ and in the design notes.
+The stretch RLM at 64 GBd, 0.981 at slow_hot at revision 7580256, is missed there now: 0.965 with the core extracted and 0.968 with the core's schematic (one pam4_64 run at slow_hot on revision beb3b3b), so the layout costs little of it. A stretch row gates nothing; the miss, two attempts at it and the timing runs are in the design notes, and the row is listed in signoff/pending. The crossed corners, the 200-seed offset record, the drift of trimmed parts over temperature and the phase window are in records/ and in the design notes.
 
 ## Ports
 
