@@ -421,7 +421,6 @@ Peaking and overshoot of the extracted core
    split-tail, input and collector nets spoils, and at slow_hot by
    compression, which a shorter R_deg worsens.
 
-
 Stretch RLM at 64 GBd missed at slow_hot
    With the core extracted the pam4_64 bench reads RLM 0.965 at slow_hot
    against the stretch row's 0.97 (.ci/run of revision 8b26994), where the
