@@ -60,61 +60,8 @@ proc pam4::cursors {samples symbols times} {
         lappend rows $row
         lappend values [lindex $samples $index]
     }
-    set solution [pam4::least_squares $rows $values]
+    set solution [fit::least_squares $rows $values]
     return [lrange $solution 4 5]
-}
-
-# Least squares by the normal equations, scaled by each column's largest
-# magnitude so that seconds and volts share one matrix.
-proc pam4::least_squares {rows values} {
-    set columns [llength [lindex $rows 0]]
-    if {[llength $rows] <= $columns} {
-        error "pam4: [llength $rows] samples cannot fit $columns terms"
-    }
-    set scales {}
-    for {set column 0} {$column < $columns} {incr column} {
-        set largest [tcl::mathfunc::max {*}[lmap row $rows {expr {abs([lindex $row $column])}}]]
-        lappend scales [expr {$largest > 0 ? $largest : 1.0}]
-    }
-    set rows [lmap row $rows {lmap x $row scale $scales {expr {$x / $scale}}}]
-    for {set i 0} {$i < $columns} {incr i} {
-        for {set j 0} {$j <= $columns} {incr j} {
-            set sum 0.0
-            foreach row $rows value $values {
-                set right [expr {$j == $columns ? $value : [lindex $row $j]}]
-                set sum [expr {$sum + [lindex $row $i] * $right}]
-            }
-            set matrix($i,$j) $sum
-        }
-    }
-    for {set pivot 0} {$pivot < $columns} {incr pivot} {
-        set best $pivot
-        for {set i $pivot} {$i < $columns} {incr i} {
-            if {abs($matrix($i,$pivot)) > abs($matrix($best,$pivot))} {
-                set best $i
-            }
-        }
-        if {abs($matrix($best,$pivot)) < 1e-9 * [llength $rows]} {
-            error "pam4: the fit is singular, a term never varies"
-        }
-        for {set j 0} {$j <= $columns} {incr j} {
-            lassign [list $matrix($pivot,$j) $matrix($best,$j)] a b
-            set matrix($pivot,$j) $b
-            set matrix($best,$j) $a
-        }
-        for {set i 0} {$i < $columns} {incr i} {
-            if {$i == $pivot} continue
-            set factor [expr {$matrix($i,$pivot) / $matrix($pivot,$pivot)}]
-            for {set j $pivot} {$j <= $columns} {incr j} {
-                set matrix($i,$j) [expr {$matrix($i,$j) - $factor * $matrix($pivot,$j)}]
-            }
-        }
-    }
-    set solution {}
-    for {set i 0} {$i < $columns} {incr i} {
-        lappend solution [expr {$matrix($i,$columns) / $matrix($i,$i) / [lindex $scales $i]}]
-    }
-    return $solution
 }
 
 # Ratio of level mismatch, IEEE 802.3 clause 120D.3.2.

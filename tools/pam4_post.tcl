@@ -2,6 +2,7 @@
 # usage: tclsh tools/pam4_post.tcl PATTERN (in the run folder $SIGNOFF_DIR)
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools wave.tcl]
+source [file join $root tools fit.tcl]
 source [file join $root tools pam4.tcl]
 
 proc main {patternPath runDirectory} {
