@@ -44,6 +44,7 @@ set num_threads=1
 ac dec 40 100e6 300e9
 let gain = (v(out_p) - v(out_n)) / (v(ina_p) - v(ina_n))
 let gain_db_vec = db(gain)
+wrdata ac_a.txt gain_db_vec
 meas ac gain_db find gain_db_vec at=1e9
 let corner_db = gain_db - 3
 meas ac bw when gain_db_vec=$&corner_db fall=1
@@ -65,6 +66,7 @@ alter vsrc_b_p acmag=0.5
 alter vsrc_b_n acmag=0.5
 ac dec 40 100e6 300e9
 let leak_db_vec = db((v(out_p) - v(out_n)) / (v(inb_p) - v(inb_n)))
+wrdata ac_leak_b.txt leak_db_vec
 meas ac leak_28 find leak_db_vec at=28e9
 let feedthrough_db = leak_28 - $active_28
 echo "feedthrough_db = $&feedthrough_db"
@@ -75,6 +77,7 @@ alter vsrc_ck_n dc=0.2
 ac dec 40 100e6 300e9
 let gain = (v(out_p) - v(out_n)) / (v(inb_p) - v(inb_n))
 let gain_db_vec = db(gain)
+wrdata ac_b.txt gain_db_vec
 meas ac gain_db find gain_db_vec at=1e9
 let corner_db = gain_db - 3
 meas ac bw when gain_db_vec=$&corner_db fall=1
@@ -90,6 +93,7 @@ alter vsrc_a_p acmag=0.5
 alter vsrc_a_n acmag=0.5
 ac dec 40 100e6 300e9
 let leak_db_vec = db((v(out_p) - v(out_n)) / (v(ina_p) - v(ina_n)))
+wrdata ac_leak_a.txt leak_db_vec
 meas ac leak_28 find leak_db_vec at=28e9
 let feedthrough_db = leak_28 - $active_28
 echo "feedthrough_db = $&feedthrough_db"
