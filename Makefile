@@ -9,15 +9,16 @@ PROBES := build/probes/vce_max.inc
 PATTERNS := tests/cases/pam4_28g.txt tests/cases/pam4_32g.txt
 LAYOUT := build/layout/lenmux_core.gds
 EXTRACTED := build/extracted/lenmux_core.spice
+MODEL := build/model/lenmux_tb
 PYTHON_EXE ?= python3
 MAGIC ?= magic
 
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all test check typ trim offsets drift crossings phase patterns layout extract pex layout-png clean
+.PHONY: all test check typ trim offsets drift crossings phase patterns layout extract pex layout-png model eye plots clean
 
-all: $(PROBES) $(LAYOUT)
+all: $(PROBES) $(LAYOUT) $(MODEL)
 
 $(PROBES): tools/probes.tcl $(wildcard cells/*.spice)
 	$(TCLSH) tools/probes.tcl build/probes
@@ -47,11 +48,20 @@ pex: $(LAYOUT)
 layout-png: $(LAYOUT)
 	$(PYTHON_EXE) layout/lenmux_core_png.py $(LAYOUT) doc/lenmux_core_layout.png
 
+model: $(MODEL)
+
+# verilator's default -Os makes a long run about three times slower
+$(MODEL): model/lenmux.sv model/lenmux_tb.sv
+	mkdir -p build/model
+	verilator --binary -O2 -CFLAGS -O2 --top-module lenmux_tb -Mdir build/model/obj -o ../lenmux_tb \
+		model/lenmux.sv model/lenmux_tb.sv
+
 # the committed patterns, remade from their seed
 patterns:
 	$(TCLSH) tools/pattern.tcl pam4_28g 28e9 48 1
 	$(TCLSH) tools/pattern.tcl pam4_32g 32e9 48 1
 	$(TCLSH) tools/pattern.tcl pam4_28g_160 28e9 160 2
+	$(TCLSH) tools/pattern.tcl pam4_28g_384 28e9 384 1
 
 test:
 	$(TCLSH) tests/all.tcl
@@ -77,8 +87,18 @@ drift: $(PROBES) $(EXTRACTED)
 crossings: $(PROBES) $(LAYOUT)
 	$(TCLSH) tools/crossings.tcl records/crossings.txt $(JOBS)
 
+# the datasheet's curves from the transistors; the model's eye comes from make eye
+plots: $(PROBES) $(LAYOUT)
+	command -v gnuplot > /dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
+	$(TCLSH) tools/plots.tcl datasheet
+
+# the model's eye over a long PRBS, the part trimmed at its seed first
+eye: $(PROBES) $(EXTRACTED) $(MODEL)
+	command -v gnuplot > /dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
+	$(TCLSH) tools/model_bench.tcl eye $(CORNER) $(TEMP) $(SEED)
+
 phase: $(PROBES) $(LAYOUT)
-	$(TCLSH) tools/records.tcl phase records/phase.txt
+	$(TCLSH) tools/records.tcl phase records/phase.txt $(or $(STEPS),6) $(JOBS)
 
 clean:
 	rm -rf build
