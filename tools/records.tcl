@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# usage: tclsh tools/records.tcl offsets|drift|phase RECORD [SAMPLES [JOBS]]
+# usage: tclsh tools/records.tcl offsets|drift RECORD [SAMPLES [JOBS]]
+#        tclsh tools/records.tcl phase RECORD [STEPS [JOBS]]
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach library {corner wave} {
     source [file join $root tools $library.tcl]
@@ -342,55 +343,195 @@ proc records::held_rows {output} {
     return $rows
 }
 
-# pam4 at tt with the data moved against the clock by -5 to +5 ps
-proc records::phase {path} {
-    set skews {-5e-12 -2.5e-12 0 2.5e-12 5e-12}
-    set lines [list "skew_ps rlm symbol_errors"]
-    set clean {}
-    foreach skew $skews index {1 2 3 4 5} {
-        # the figures come from the post script's own log in the run folder
-        set folder [file join $::root build phase skew$index]
+# rlm and symbol errors of one pam4 run, from the post script's own log in
+# its run folder
+proc records::phase_figures {folder skew} {
+    set logs [glob -nocomplain [file join $folder spec pam4 * post.log]]
+    if {[llength $logs] != 1} {
+        error "phase: [llength $logs] post logs at skew $skew ps in $folder"
+    }
+    set figures [wave::figures [lindex $logs 0]]
+    if {![dict exists $figures rlm] || ![dict exists $figures symbol_errors]} {
+        error "phase: no rlm or symbol_errors at skew $skew ps in [lindex $logs 0]"
+    }
+    set errors [dict get $figures symbol_errors]
+    if {![string is integer -strict $errors] || $errors < 0} {
+        error "phase: symbol_errors $errors at skew $skew ps in [lindex $logs 0]"
+    }
+    return [list [dict get $figures rlm] $errors]
+}
+
+# pam4 at tt with the data moved against the clock by each skew (ps), jobs
+# runs at a time
+proc records::phase_runs {jobs skews} {
+    set commands {}
+    set folders {}
+    foreach skew $skews {
+        set folder [file join $::root build phase [format skew_%.1fps $skew]]
         file delete -force $folder
-        exec signoff sim [file join $::root signoff lenmux.toml] pam4 --corner tt \
-            --at phase_skew=$skew --out $folder 2>@1
-        set logs [glob -nocomplain [file join $folder spec pam4 * post.log]]
-        if {[llength $logs] != 1} {
-            error "phase: [llength $logs] post logs at skew $skew in $folder"
-        }
-        set figures [wave::figures [lindex $logs 0]]
-        if {![dict exists $figures rlm] || ![dict exists $figures symbol_errors]} {
-            error "phase: no rlm or symbol_errors at skew $skew in [lindex $logs 0]"
-        }
-        set rlm [dict get $figures rlm]
-        set errors [dict get $figures symbol_errors]
-        lappend lines [format "%.1f %s %s" [expr {$skew * 1e12}] $rlm $errors]
-        if {$errors == 0} {
-            lappend clean [expr {$skew * 1e12}]
+        lappend folders $folder
+        lappend commands [list signoff sim [file join $::root signoff lenmux.toml] pam4 --corner tt \
+            --at phase_skew=[format %g [expr {$skew * 1e-12}]] --out $folder]
+    }
+    set results [records::run_all $commands $jobs 0]
+    foreach folder $folders command $commands result $results {
+        lassign $result status output
+        set channel [open [file join $folder signoff.log] w]
+        puts -nonewline $channel $output
+        close $channel
+        records::phase_status $status $output [join $command { }]
+    }
+    lmap skew $skews folder $folders {records::phase_figures $folder $skew}
+}
+
+# signoff sim also exits non-zero when a row is missed, which the skews at
+# the window's ends must be free to do. Any other failure fails the record.
+proc records::phase_status {status output command} {
+    if {$status eq "ok"} {
+        return
+    }
+    set missed 0
+    set broken 0
+    foreach {line word} [regexp -all -line -inline {^row \S+, (.*?):} $output] {
+        if {[regexp {^missed( on the schematic)?$} $word]} {
+            incr missed
+        } elseif {![regexp {^met( on the schematic)?$} $word]} {
+            incr broken
         }
     }
-    if {[llength $clean] == 0} {
-        lappend lines "no skew of the sweep was free of symbol errors"
-    } else {
-        lappend lines [format "free of symbol errors from %.1f to %.1f ps of the sweep" \
-            [tcl::mathfunc::min {*}$clean] [tcl::mathfunc::max {*}$clean]]
+    if {$missed == 0 || $broken > 0} {
+        error "phase: $command: $status\n$output"
     }
+}
+
+# The window free of symbol errors about skew 0, from runs of {skew rlm
+# errors} in any order: its ends, and the first skew with errors beyond each
+# end, or {} where none was run. Both ends are {} when skew 0 has errors.
+proc records::phase_window {runs} {
+    set sorted [lsort -real -index 0 $runs]
+    set centre -1
+    for {set index 0} {$index < [llength $sorted]} {incr index} {
+        if {abs([lindex $sorted $index 0]) < 1e-9} {
+            set centre $index
+        }
+    }
+    if {$centre < 0} {
+        error "phase: no run at skew 0"
+    }
+    set window [dict create low {} high {} below {} above {}]
+    if {[lindex $sorted $centre 2] != 0} {
+        return $window
+    }
+    foreach {end beyond direction} {low below -1 high above 1} {
+        for {set index $centre} {$index >= 0 && $index < [llength $sorted]} {incr index $direction} {
+            lassign [lindex $sorted $index] skew rlm errors
+            if {$errors != 0} {
+                dict set window $beyond $skew
+                break
+            }
+            dict set window $end $skew
+        }
+    }
+    return $window
+}
+
+# Starts with the base skews and steps out by step on each side whose end has
+# no errors, both sides in one round, for at most limit rounds. run takes a
+# list of skews (ps) and returns their {rlm errors}.
+proc records::phase_sweep {run base step limit} {
+    set runs [records::phase_run $run $base]
+    for {set round 0} {$round < $limit} {incr round} {
+        set window [records::phase_window $runs]
+        if {[dict get $window low] eq ""} {
+            break
+        }
+        set next {}
+        if {[dict get $window below] eq ""} {
+            lappend next [expr {[dict get $window low] - $step}]
+        }
+        if {[dict get $window above] eq ""} {
+            lappend next [expr {[dict get $window high] + $step}]
+        }
+        if {[llength $next] == 0} {
+            break
+        }
+        lappend runs {*}[records::phase_run $run $next]
+    }
+    return [lsort -real -index 0 $runs]
+}
+
+proc records::phase_run {run skews} {
+    set results [{*}$run $skews]
+    if {[llength $results] != [llength $skews]} {
+        error "phase: [llength $results] results for the skews $skews"
+    }
+    lmap skew $skews figures $results {
+        if {[llength $figures] != 2} {
+            error "phase: garbled result at skew $skew ps: $figures"
+        }
+        list $skew {*}$figures
+    }
+}
+
+# The record's lines, and what kept the window from being found ({} if
+# nothing did)
+proc records::phase_lines {runs} {
+    set lines [list "skew_ps rlm symbol_errors"]
+    foreach run [lsort -real -index 0 $runs] {
+        lassign $run skew rlm errors
+        lappend lines [format "%.1f %s %s" $skew $rlm $errors]
+    }
+    set window [records::phase_window $runs]
+    dict with window {}
+    if {$low eq ""} {
+        set problem "symbol errors at skew 0, so there is no window"
+        lappend lines $problem
+        return [list $lines $problem]
+    }
+    set open {}
+    if {$below eq ""} {
+        lappend open [format "down to %.1f ps" $low]
+    }
+    if {$above eq ""} {
+        lappend open [format "up to %.1f ps" $high]
+    }
+    lappend lines [format "free of symbol errors from %.1f to %.1f ps" $low $high]
+    if {[llength $open] == 0} {
+        lappend lines [format "first symbol errors at %.1f and %.1f ps" $below $above]
+        return [list $lines {}]
+    }
+    set problem "no symbol errors [join $open { or }], where the step limit ended the sweep"
+    lappend lines $problem
+    return [list $lines $problem]
+}
+
+# pam4 at tt with the data moved against the clock: -5 to +5 ps, then out in
+# 2.5 ps steps on each side until a skew has symbol errors
+proc records::phase {path jobs limit} {
+    file delete -force [file join $::root build phase]
+    set runs [records::phase_sweep [list records::phase_runs $jobs] {-5.0 -2.5 0.0 2.5 5.0} 2.5 $limit]
+    lassign [records::phase_lines $runs] lines problem
     records::write $path "make phase" $lines
+    if {$problem ne ""} {
+        error "phase: $problem"
+    }
 }
 
 proc records::main {arguments} {
-    lassign $arguments kind path samples jobs
+    lassign $arguments kind path count jobs
     if {$jobs eq ""} {
         set jobs 1
     }
+    set least [expr {$kind eq "phase" ? 1 : 2}]
     if {[llength $arguments] < 2 || $kind ni {offsets drift phase}
-            || ($samples ne "" && (![string is integer -strict $samples] || $samples < 2))
+            || ($count ne "" && (![string is integer -strict $count] || $count < $least))
             || ![string is integer -strict $jobs] || $jobs < 1} {
-        error "usage: tclsh tools/records.tcl offsets|drift|phase RECORD \[SAMPLES \[JOBS\]\]"
+        error "usage: tclsh tools/records.tcl offsets|drift RECORD \[SAMPLES \[JOBS\]\]\n       tclsh tools/records.tcl phase RECORD \[STEPS \[JOBS\]\]"
     }
     switch -- $kind {
-        offsets {records::offsets $path [expr {$samples eq "" ? 30 : $samples}] $jobs}
-        drift {records::drift $path [expr {$samples eq "" ? 20 : $samples}] $jobs}
-        phase {records::phase $path}
+        offsets {records::offsets $path [expr {$count eq "" ? 30 : $count}] $jobs}
+        drift {records::drift $path [expr {$count eq "" ? 20 : $count}] $jobs}
+        phase {records::phase $path $jobs [expr {$count eq "" ? 6 : $count}]}
     }
 }
 
