@@ -334,8 +334,9 @@ proc trim::held {pipe directory codes temp vdd} {
     return $figures
 }
 
-# Output offset of each path at codes 0, 16 and 31.
-proc trim::range {pipe} {
+# Output offset of each path at codes 0, 16 and 31, and path A's selection
+# duty at duty codes 0, 16 and 31.
+proc trim::range {pipe directory} {
     set figures {}
     foreach path {a b} sign {1 -1} {
         trim::send $pipe "alter vstatic dc=$sign"
@@ -346,6 +347,12 @@ proc trim::range {pipe} {
         lappend figures range_${path}_low_mv [trim::millivolts [expr {$value(0) - $value(16)}]] \
             range_${path}_high_mv [trim::millivolts [expr {$value(31) - $value(16)}]]
     }
+    trim::run_duty $pipe
+    foreach code {0 16 31} {
+        lassign [trim::duty_run $pipe $directory $code] - duty
+        lappend figures duty_code_${code}_pct [format %.3f [expr {100 * $duty}]]
+    }
+    trim::run_static $pipe
     return $figures
 }
 
@@ -366,7 +373,7 @@ proc trim::run {directory header netlist mode {conditions {}}} {
             lassign [trim::offsets $pipe 1] figures
         }
         range {
-            set figures [trim::range $pipe]
+            set figures [trim::range $pipe $directory]
         }
         trim {
             lassign [trim::trim $pipe $directory] figures
