@@ -82,4 +82,15 @@ test figures-1 {the last value of each name is kept, other lines ignored} -body 
     dict get [wave::figures $path]
 } -result {gain_db 2.5 bw_ghz 40e0}
 
+test plateaus-1 {the two levels of a square wave, either order} -body {
+    set up [square 1e-9 0.5 0.3 -0.1 0.1e-9 0.01e-9 6]
+    set down [lmap point $up {list [lindex $point 0] [expr {0.2 - [lindex $point 1]}]}]
+    list {*}[lmap value [wave::plateaus $up 0 6e-9] {format %.6f $value}] \
+        {*}[lmap value [wave::plateaus $down 0 6e-9] {format %.6f $value}]
+} -result {-0.100000 0.300000 -0.100000 0.300000}
+
+test plateaus-2 {a flat waveform fails} -body {
+    wave::plateaus {{0 1} {1e-9 1} {2e-9 1} {3e-9 1} {4e-9 1} {5e-9 1} {6e-9 1} {7e-9 1} {8e-9 1} {9e-9 1} {10e-9 1}} 0 10e-9
+} -returnCodes error -match glob -result {*does not alternate*}
+
 cleanupTests

@@ -53,7 +53,7 @@ proc blocks::second_order {points} {
 # pairs.
 proc blocks::selection {clock core from to {least 5e-12}} {
     set sources [wave::crossings $clock 0.0 0.0 $to]
-    lassign [blocks::plateaus $core $from $to] low high
+    lassign [wave::plateaus $core $from $to] low high
     set moves [wave::crossings $core [expr {($low + $high) / 2.0}] $from $to]
     if {[llength $moves] < 4} {
         error "blocks: the core node does not alternate between $from and $to"
@@ -165,38 +165,6 @@ proc blocks::edge_shape {core moves low high} {
     set best [lmap x $logs {expr {exp($x)}}]
     lassign [blocks::selector_step {*}$best] - crossing
     return [list {*}$best $crossing]
-}
-
-# The two levels between which a waveform alternates, each the mean of its
-# values at the middle of the intervals between crossings of its mean.
-proc blocks::plateaus {points from to} {
-    set values {}
-    foreach point $points {
-        lassign $point time value
-        if {$time >= $from && $time <= $to} {
-            lappend values $value
-        }
-    }
-    if {[llength $values] < 10} {
-        error "blocks: too few points between $from and $to"
-    }
-    set mean [blocks::mean $values]
-    set moves [wave::crossings $points $mean $from $to]
-    if {[llength $moves] < 3} {
-        error "blocks: the waveform does not alternate between $from and $to"
-    }
-    set highs {}
-    set lows {}
-    foreach start [lrange $moves 0 end-1] stop [lrange $moves 1 end] {
-        set centre [expr {([lindex $start 0] + [lindex $stop 0]) / 2.0}]
-        set value [lindex [wave::sample $points [list $centre]] 0]
-        if {[lindex $start 1] eq "rise"} {
-            lappend highs $value
-        } else {
-            lappend lows $value
-        }
-    }
-    return [list [blocks::mean $lows] [blocks::mean $highs]]
 }
 
 proc blocks::mean {values} {

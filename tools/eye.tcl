@@ -43,18 +43,7 @@ proc eye::measure {points symbols first period} {
     }
     set samples [wave::sample $points $centres]
     set levels [pam4::levels $samples $symbols]
-    foreach level {0 1 2 3} {
-        set low($level) Inf
-        set high($level) -Inf
-    }
-    foreach value $samples symbol $symbols {
-        set low($symbol) [expr {min($low($symbol), $value)}]
-        set high($symbol) [expr {max($high($symbol), $value)}]
-    }
-    set heights {}
-    foreach level {0 1 2} {
-        lappend heights [expr {$low([expr {$level + 1}]) - $high($level)}]
-    }
+    set heights [pam4::heights $samples $symbols]
 
     # middle eye's width, outwards from the centre on a grid of 0.25 ps or
     # finer, with each closing edge interpolated between grid points

@@ -42,15 +42,10 @@ proc fit::reach {xs ys target} {
     error "fit: the transfer curve never reaches $target"
 }
 
-# Largest distance of the curve from its least-squares line over the input
-# span that gives outputs from low to high, as a percentage of high - low.
-proc fit::deviation {xs ys low high} {
-    if {$high <= $low} {
-        error "fit: empty output span $low to $high"
-    }
-    set sorted [lsort -real -index 0 [lmap x $xs y $ys {list $x $y}]]
-    set xs [lmap point $sorted {lindex $point 0}]
-    set ys [lmap point $sorted {lindex $point 1}]
+# The points of a rising or falling curve, sorted by x, over the input span
+# that gives outputs from low to high, with the span's ends interpolated.
+# Returns the xs and the ys.
+proc fit::span {xs ys low high} {
     set from [fit::reach $xs $ys $low]
     set to [fit::reach $xs $ys $high]
     if {$from > $to} {
@@ -66,6 +61,19 @@ proc fit::deviation {xs ys low high} {
     }
     lappend spanX $to
     lappend spanY $high
+    return [list $spanX $spanY]
+}
+
+# Largest distance of the curve from its least-squares line over the input
+# span that gives outputs from low to high, as a percentage of high - low.
+proc fit::deviation {xs ys low high} {
+    if {$high <= $low} {
+        error "fit: empty output span $low to $high"
+    }
+    set sorted [lsort -real -index 0 [lmap x $xs y $ys {list $x $y}]]
+    set xs [lmap point $sorted {lindex $point 0}]
+    set ys [lmap point $sorted {lindex $point 1}]
+    lassign [fit::span $xs $ys $low $high] spanX spanY
     if {[llength $spanX] < 5} {
         error "fit: only [llength $spanX] points in the span"
     }

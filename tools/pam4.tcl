@@ -26,10 +26,10 @@ proc pam4::levels {samples symbols} {
     return $result
 }
 
-# Inner eye height: for each pair of adjacent levels, the lowest sample of the
-# upper level less the highest sample of the lower one, and the least of the
-# three. It is negative where an eye is closed.
-proc pam4::inner_eye {samples symbols} {
+# Eye heights: for each pair of adjacent levels, lowest first, the lowest
+# sample of the upper level less the highest sample of the lower one. A
+# closed eye is negative.
+proc pam4::heights {samples symbols} {
     pam4::levels $samples $symbols
     foreach level {0 1 2 3} {
         set low($level) Inf
@@ -39,8 +39,12 @@ proc pam4::inner_eye {samples symbols} {
         set low($symbol) [expr {min($low($symbol), $value)}]
         set high($symbol) [expr {max($high($symbol), $value)}]
     }
-    return [tcl::mathfunc::min [expr {$low(1) - $high(0)}] [expr {$low(2) - $high(1)}] \
-        [expr {$low(3) - $high(2)}]]
+    return [lmap level {0 1 2} {expr {$low([expr {$level + 1}]) - $high($level)}}]
+}
+
+# Inner eye height, the least of the three.
+proc pam4::inner_eye {samples symbols} {
+    return [tcl::mathfunc::min {*}[pam4::heights $samples $symbols]]
 }
 
 # Least-squares fit of every sample after the first to a mean per level, the

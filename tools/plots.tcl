@@ -129,21 +129,9 @@ proc plots::dc {png} {
         set ys [lmap point $points {lindex $point 1}]
         set worst [fit::deviation $xs $ys $low $high]
 
-        set from [fit::reach $xs $ys $low]
-        set to [fit::reach $xs $ys $high]
-        if {$from > $to} {
-            lassign [list $to $from] from to
-        }
-        set spanX [list $from]
-        set spanY [list $low]
-        foreach x $xs y $ys {
-            if {$x > $from && $x < $to} {
-                lappend spanX $x
-                lappend spanY $y
-            }
-        }
-        lappend spanX $to
-        lappend spanY $high
+        lassign [fit::span $xs $ys $low $high] spanX spanY
+        set from [lindex $spanX 0]
+        set to [lindex $spanX end]
         lassign [fit::line $spanX $spanY] slope intercept
         set rows {}
         set largest 0.0

@@ -60,29 +60,8 @@ proc search::selection_duty {dutyStraight dutySwapped} {
 # at the middle of its intervals, found by a first pass at the mean, because
 # peaks would carry the edges' overshoot.
 proc search::duty {points from to} {
-    set values {}
-    foreach point $points {
-        lassign $point time value
-        if {$time >= $from && $time <= $to} {
-            lappend values $value
-        }
-    }
-    if {[llength $values] < 10} {
-        error "search: too few points between $from and $to"
-    }
-    set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
-    set edges [wave::crossings $points $mean $from $to]
-    if {[llength $edges] < 4} {
-        error "search: the output does not alternate"
-    }
-    set levels [dict create rise {} fall {}]
-    foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
-        set centre [expr {([lindex $start 0] + [lindex $stop 0]) / 2.0}]
-        dict lappend levels [lindex $start 1] [lindex [wave::sample $points [list $centre]] 0]
-    }
-    set highs [dict get $levels rise]
-    set lows [dict get $levels fall]
-    set middle [expr {([tcl::mathop::+ {*}$highs] / [llength $highs] + [tcl::mathop::+ {*}$lows] / [llength $lows]) / 2.0}]
+    lassign [wave::plateaus $points $from $to] low high
+    set middle [expr {($low + $high) / 2.0}]
     set edges [wave::crossings $points $middle $from $to]
     set rises [lmap edge $edges {expr {[lindex $edge 1] eq "rise" ? [lindex $edge 0] : [continue]}}]
     if {[llength $rises] < 3} {

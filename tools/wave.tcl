@@ -109,6 +109,36 @@ proc wave::span {points from to} {
     return [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
 }
 
+# The two levels between which a waveform alternates from from to to, each
+# the mean of its values at the middle of the intervals between its
+# crossings of its own mean, because peaks would carry the edges' overshoot.
+# Returns the low and the high level.
+proc wave::plateaus {points from to} {
+    set values {}
+    foreach point $points {
+        lassign $point time value
+        if {$time >= $from && $time <= $to} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] < 10} {
+        error "wave: too few points between $from and $to"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+    set edges [wave::crossings $points $mean $from $to]
+    if {[llength $edges] < 4} {
+        error "wave: the waveform does not alternate between $from and $to"
+    }
+    set levels [dict create rise {} fall {}]
+    foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
+        set centre [expr {([lindex $start 0] + [lindex $stop 0]) / 2.0}]
+        dict lappend levels [lindex $start 1] [lindex [wave::sample $points [list $centre]] 0]
+    }
+    set highs [dict get $levels rise]
+    set lows [dict get $levels fall]
+    return [list [expr {[tcl::mathop::+ {*}$lows] / [llength $lows]}] [expr {[tcl::mathop::+ {*}$highs] / [llength $highs]}]]
+}
+
 # Times at which the waveform crosses a level, each tagged rise or fall.
 proc wave::crossings {points level from to} {
     set result {}
