@@ -63,10 +63,10 @@ patterns:
 	$(TCLSH) tools/pattern.tcl pam4_28g_160 28e9 160 2
 	$(TCLSH) tools/pattern.tcl pam4_28g_384 28e9 384 1
 
-test:
+test: $(MODEL)
 	$(TCLSH) tests/all.tcl
 
-check: test $(PROBES) $(LAYOUT)
+check: test $(PROBES) $(LAYOUT) $(MODEL)
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
