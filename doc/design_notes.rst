@@ -566,13 +566,140 @@ largest static Vce, 1.438 V there, the emitter-follower peaking, 0.90 dB
 with the passives wcs and the HBTs bcs, and the RLM, 0.986 with fast
 transistors at 3.135 V and 85 C.
 
+Model
+-----
+
+The model (model/lenmux.sv) takes every parameter from the block runs of its
+bench at the same corner (benches/model_blocks.inc): an ac run of each path
+with its clock static for the path's and the driver's responses, a dc sweep
+of each path for the compression and offsets, a 420 ps transient with
+opposite full-scale inputs for the selector's delay, skew and edge, two
+with equal inputs for the glitch, and a 40 ns step for the self-heating
+tail. The figures below come from refits on the block and pattern runs of
+one ``signoff sim signoff/lenmux.toml model`` run at each corner, so every
+variant meets the same transistor runs.
+
+Inner eye wider in the model than in the transistors
+   The model's inner eye over 384 symbols a path is wider than the
+   transistors' by 14.5 mV at tt and 21.8 mV at fast_hot, against the
+   project's limit of 10 mV. A regression of the output at the symbol
+   centres on the neighbouring symbols shows where: after a switch from one
+   path to the other, the transistors' output overshoots by 7.7 mV for each
+   level step of the other path's last symbol at tt, and the model's by
+   2.3 mV. The same overshoot is seen in the transient with opposite inputs
+   (342 mV at the sample instant against 329 mV settled). Fed with the
+   transistors' own core waveform, the driver's small-signal fit gives
+   341.5 mV there, so the overshoot is set by the core node's waveform: it
+   overshoots its level by about 1.5 % after each switch, which the
+   selector's fitted shape (a tanh edge through a second-order section)
+   does not follow within the window that the fit can use. Attempts, each
+   with its figures at tt (eye error, level error):
+
+   1. Driver as one pole from its ac response (4.6 % rms error of the fit),
+      the selector's edge as a tanh of the core's 10 to 90 % time, the
+      glitch read from its peak: 9.8 and 2.9 mV, but the symbol samples
+      differ by 11.8 mV rms and the overshoot after a switch has the wrong
+      sign (+2.7 mV a level step).
+   2. Driver as a second-order section with a zero (0.19 % rms error of the
+      fit): 11.9 and 2.4 mV, 6.4 mV rms.
+   3. The selector's edge through a lag, then through a second-order
+      section, fitted to the core's moves: 12.5 and 1.8 mV, then 14.0 and
+      2.5 mV.
+   4. The selector's shape and the clock delay fitted so that the model's
+      own output follows the transistors' in the opposite-input run: 11.3
+      and 3.4 mV, with the section's q falling to 0.32.
+   5. The driver's dynamics fitted in the time domain to that run, the
+      transistors' core as its input: 15.4 and 6.6 mV.
+   6. The glitch made to follow the mean of both paths instead of scaling
+      the mixed core (both quads conduct at a crossing, so opposite inputs
+      give no glitch): 14.1 and 1.8 mV.
+
+   The model keeps variants 2, 3 (second-order section) and 6, because they
+   follow the transistors' samples most closely, and row model_eye is listed
+   in signoff/pending. The next place to look is a core node model of its
+   own, a pole after the selector that the path's response then excludes.
+
+Outer levels beyond the transistors' at slow_hot
+   The selector's shape was first fitted to the core's moves scaled between
+   the levels that the core reaches midway between edges. At slow_hot the
+   core does not settle within a window, so those levels fall short of the
+   static ones, and the model, which moves to its static levels, put the
+   outer levels 12.0 mV beyond the transistors' (eye error 10.5 mV), against
+   the project's limit of 4 mV. Attempts at slow_hot (level error, eye
+   error):
+
+   1. Moves scaled to the core's static levels from the dc sweep: 8.6 and
+      0.4 mV, but 4.3 and 16.2 mV at tt.
+   2. Moves scaled to the model's own core levels at full scale (the ac
+      gain with the dc compression), so that the model's core follows the
+      transistors' in volts: 7.4 and 4.0 mV, and 2.5 and 14.5 mV at tt.
+   3. The compression taken from the gain at 1 GHz about full scale of
+      each sign, which is below the thermal time constants, instead of the
+      dc sweep: the same compression within 2 % at tt and slow_cold, so it
+      was not kept.
+
+   Attempt 2 is kept. The model's outer levels stay 2 to 3 % beyond the
+   transistors' at slow_hot and 1.5 % at fast_hot (4.5 mV). In the
+   opposite-input run at slow_hot the model's output now peaks where the
+   transistors' does (281.7 against 281.6 mV) but crosses zero 2 to 3 ps
+   earlier, so the shortfall lies in the way a level is reached within a
+   path rather than in the selector. Row model_levels is listed in
+   signoff/pending.
+
+Glitch of negative width at slow_hot
+   The glitch was first read as its peak share and a Gaussian width from its
+   area. At slow_hot the core's signal with equal inputs dips 8 % before an
+   edge and rises 7.5 % after it, the area had the opposite sign of the
+   peak, and the width came out negative, which the model refuses. Sizes,
+   delay and width are now fitted together by least squares to the signal
+   over the whole run, against the static level from the dc sweep, with a
+   Gaussian at every edge.
+
+Control variables lost between included blocks
+   The model bench's transistor run first included pam4_delays.inc and
+   pam4_pattern.inc as files, and the pattern run stopped on a stop time of
+   zero: the variables that the delay run sets were empty in the next
+   block. signoff copies included files into its decks, which is why the
+   pam4 benches never met this. The model bench copies the two control
+   blocks into its deck.
+
+Tail run held at small steps
+   The 40 ns step run first took the whole run at about 20 ps steps, because
+   the unused clock pulse source still set a breakpoint at each of its
+   corners. The run sets the clock's period to 1 s, and it now takes about
+   8 s at tt.
+
+Verilator's default optimisation
+   With Verilator's default C++ flag (-Os) a run of 8,192 symbols a path
+   took 7.3 s, and with -O2 about 2 s.
+
+Supply rejection
+   With 1 V of ripple on VCC and the clock static, the supply bench at tt
+   (core extracted) gives -55.0 dB to the differential output at 100 MHz,
+   -46.9 dB at 1 GHz and -40.8 dB at 10 GHz. The worst is -32.5 dB with b
+   selected at 50 GHz, the top of the sweep, where core_p and core_n carry
+   -41.3 dB against -59.0 dB at the input buffers' outputs. Fed one block at
+   a time from a clean supply (a scratch copy of the top netlist at tt), the
+   selected path's offset DAC sets the low end (-57.9 dB at 100 MHz and
+   -49.0 dB at 1 GHz alone). At 50 GHz the drawn core and the clock
+   amplifier give -27.9 and -26.8 dB each and partly cancel, and with the
+   core's schematic neither exceeds -63 dB. The extraction gives the
+   data-pair collectors col_a_p and col_a_n 9.73 and 8.53 fF to VCC (col_b
+   9.69 and 8.36 fF), and with the two made equal in a scratch copy of the
+   extracted netlist the worst moves from -33.9 to -38.2 dB (a selected) and
+   from -32.5 to -35.1 dB (b selected). The layout was not changed for it.
+
 Phase window
 ------------
 
-``make phase`` on revision d5eb984 (core extracted, tt) swept the
-clock-to-data skew over -5, -2.5, 0, 2.5 and 5 ps: RLM 0.987, 0.988, 0.989,
-0.989 and 0.976, with no symbol error at any step (records/phase.txt). The
-RLM drops at +5 ps, the edge of the sweep, and nothing was changed for it.
+``make phase`` steps the clock-to-data skew out from -5 to +5 ps by 2.5 ps
+on each side until symbol errors appear. On revision 98d0e2f (core
+extracted, tt, the pam4 bench as in that revision; ``tclsh tools/records.tcl phase records/phase.txt 6 2``, the
+command that ``make phase JOBS=2`` now runs) the output was free of symbol
+errors from -12.5 to +15.0 ps, with the first errors at -15.0 ps (7) and
++17.5 ps (50). RLM holds the specification's 0.92 from -12.5 to +12.5 ps:
+0.899 at +15.0 ps, and not monotonic on the late side (0.929 at +10 ps,
+0.963 at +12.5 ps). Nothing was changed for it.
 
 CPU time
 --------
@@ -600,6 +727,16 @@ trim     18.64  14.12
 The trim is 24 % cheaper; dc, ef, pam4 and pam4_64 grew by 17 to 31 % with the
 extracted core's nodes, the Vce reads and the preamble, and pam4_160 is new.
 Signoff runs each at four corners.
+
+The benches added with the model take, as wall time of one run with one
+ngspice thread while six to eight runs shared the machine (revision
+5357b62): model_fit 2.7 to 3.6 minutes a corner (its block runs take about
+2.2 minutes at tt and the fits about half a minute), model 14.9 minutes at
+tt and 17.4 to 21.6 at the other corners (the 384-symbol transistor run
+takes about 10 of them at tt), ports 0.5, supply 0.2 and noise 0.4 minutes
+at tt. The model bench at slow_hot is the longest single run of the whole
+check. The model-gain fault reruns model_fit alone, so it adds about
+4 times 3 minutes and one rebuild of the layout and the model.
 
 The whole .ci/run of revision 8b26994 on a clean clone with an empty HOME
 took 25 min 43 s of wall time and 163 CPU-minutes (user and system time of

@@ -84,8 +84,9 @@ the built macro at revision cbbb6bf added C1 to C6.
        edge.
      - The pam4 bench measures the data and clock delays in its own first run
        and places the symbols on the windows.
-     - ``make phase``: a sweep of the data against the clock by plus or minus
-       5 ps at tt, in the phase record.
+     - ``make phase``: a sweep of the data against the clock at tt that
+       steps out from plus or minus 5 ps until symbol errors appear on each
+       side, in the phase record.
    * - R9
      - moderate
      - A capacitively degenerated pair shows a negative input resistance
@@ -140,8 +141,9 @@ the built macro at revision cbbb6bf added C1 to C6.
        drawn core, its configuration and the model add at least 40
        CPU-minutes more.
      - The trim is made cheaper (operating points for the offset searches,
-       the shortest duty transients that settle), and the CPU time of every
-       bench is recorded.
+       the shortest duty transients that settle), the model's block runs and
+       its own figures form the short bench model_fit, on which the
+       model-gain fault reruns, and the CPU time of every bench is recorded.
      - CPU per bench and the whole CI time in the design notes.
    * - D3
      - serious
@@ -151,8 +153,11 @@ the built macro at revision cbbb6bf added C1 to C6.
      - The model bench also compares each mean level and the inner eye
        height with the transistors on a longer pattern, as rows of the
        project's own.
-     - Not built yet. The model bench is listed in signoff/pending; the
-       pam4 bench already prints the inner eye height.
+     - The model bench compares the four mean levels and the inner eye
+       height over 384 symbols a path (13.7 ns) at every corner, rows
+       model_levels and model_eye of ``signoff run signoff/lenmux.toml``;
+       the model bench's tests show that a model without its compression, or
+       with one pole in each path instead of two, misses model_levels at tt.
    * - D4
      - moderate
      - Dropping the core's wire loads once it is drawn also drops those of
@@ -169,7 +174,8 @@ the built macro at revision cbbb6bf added C1 to C6.
        closes each eye by about 9 % of the level spacing at one sigma.
      - ``make eye`` trims the part at its seed before it takes the model's
        parameters.
-     - Not built yet. ``make eye`` is listed in signoff/pending.
+     - ``make eye CORNER=tt TEMP=27 SEED=1``: its record lists the trimmed
+       codes and residuals and the parameters taken with those codes.
    * - C1
      - moderate
      - The largest-Vce probe followed the power-up and pattern runs of the

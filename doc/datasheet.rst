@@ -1,0 +1,319 @@
+lenmux datasheet
+================
+
+lenmux is a 2:1 analog multiplexer hard macro in IHP SG13G2. It
+time-interleaves two 28 GS/s PAM4 DAC outputs into one 56 GBd PAM4 stream
+for a 100 ohm differential modulator driver, from one supply of 3.135 to
+3.465 V at -5 to 85 C. The data path is linear from the input pins to the
+load. A 28 GHz clock selects path A while ck_p is high and path B while it
+is low, so path B's symbols must arrive half a DAC symbol after path A's.
+Path offsets and the clock's duty cycle are trimmed in production through
+5-bit codes on pins.
+
+::
+
+    ina_p/n --> inbuf --+
+                        +--> core --> outdrv --> out_p/n --> 100 ohm load
+    inb_p/n --> inbuf --+     ^  ^
+                              |  +-- core_bias
+    ck_p/n  --> clkamp -------+
+                 ^ dcc[4:0]     ofsa[4:0], ofsb[4:0] --> idac --> core split tails
+    iref    --> bias --> every block
+
+Each input buffer is a 100 ohm differential termination into emitter
+followers. The core is a linearized Gilbert selector, one
+emitter-degenerated Gilbert cell per input with its outputs in parallel
+into cascodes and rppd loads, and the inactive cell's current steered to a
+dummy path. The clock amplifier has three limiting stages, and the output
+driver is emitter followers into a degenerated cascode pair with 50 ohm
+back-termination.
+
+Every figure below says where it comes from. "Extraction" is a bench of the
+whole macro in transistors with the selector core extracted from its layout
+(wiring capacitance, no wire resistance) and the other blocks as schematics
+with estimated wire loads. "Model" is the real-number model, whose
+parameters come from block runs on the same netlist at the same corner. The
+runs are named as follows.
+
+========= =====================================================================
+Run       Command
+========= =====================================================================
+CI        ``signoff run signoff/lenmux.toml`` in the .ci/run of revision
+          8b26994 on a clean clone (the circuits and benches behind these
+          figures are unchanged since)
+SIM       ``signoff sim signoff/lenmux.toml BENCH --corner C -j 1`` on
+          revision 5357b62, at each of the four corners
+EYE       ``make eye CORNER=tt TEMP=27 SEED=1`` on revision 5357b62
+PHASE     ``make phase``, records/phase.txt
+RANGE     ``tclsh tools/trim.tcl --range tt 27 0`` on revision 028fdd5
+========= =====================================================================
+
+Ports
+-----
+
+============== ========= ==========================================================
+Pin            Direction Function
+============== ========= ==========================================================
+vcc, vee       supply    3.135 to 3.465 V, ground
+ina_p, ina_n   in        path A data, DC-coupled, 100 ohm differential termination
+inb_p, inb_n   in        path B data, as path A
+ck_p, ck_n     in        28 GHz clock, DC-coupled, ck_p high selects path A
+out_p, out_n   out       differential output, 50 ohm back-terminated to VCC a side,
+                         non-inverting
+iref           in        100 uA reference current into the pin
+ofsa[4:0]      in        path A offset trim code, CMOS levels to VCC, offset binary
+ofsb[4:0]      in        path B offset trim code, as ofsa
+dcc[4:0]       in        duty trim code, as ofsa
+============== ========= ==========================================================
+
+Operating conditions
+--------------------
+
+=========================== ================================ ==================
+Condition                   Value                            Note
+=========================== ================================ ==================
+Supply                      3.135 to 3.465 V                 one rail
+Temperature                 -5 to 85 C
+Reference current           100 uA into iref                 see power-up below
+Data input common mode      VCC - 0.40 V                     set by each input's
+                                                             centre tap when
+                                                             undriven
+Data input swing            400 mVppd differential at the    50 ohm source a side
+                            pins at full scale
+Clock common mode           VCC - 0.40 V
+Clock swing                 200 to 800 mVppd differential    400 mVppd in every
+                                                             bench
+Load                        100 ohm differential, 30 fF a    the modulator
+                            side                             driver's input
+Trim codes                  0 or VCC on each bit
+=========================== ================================ ==================
+
+The full iref must flow for at least 4 ns before VCC rises through 1.5 V,
+and must keep flowing until VCC has fallen below 1.5 V, because every level
+inside the macro is set by mirrored currents. The pam4 bench ramps iref up,
+then VCC up, VCC down and iref down, and the largest collector-emitter
+voltage over that run and the patterns that follow is 1.43 V (fast_hot, CI).
+
+Characteristics
+---------------
+
+Minimum, typical (tt) and maximum over the four corners tt (3.3 V, 27 C),
+slow_cold (ss, 3.135 V, -5 C), slow_hot (ss, 3.135 V, 85 C) and fast_hot (ff,
+3.465 V, 85 C). Where a bench measures both paths or both selections, the
+worse is given. Codes are at 16 and no mismatch is drawn, except in the
+trim rows.
+
+================================================ ===== ===== ===== ================= ========== ===
+Parameter                                        Min   Typ   Max   Limit             Source     Run
+================================================ ===== ===== ===== ================= ========== ===
+Bandwidth, pins to loaded output (GHz)           48.5  69.3  69.3  at least 32       extraction CI
+Gain at 1 GHz, pins to load (dB)                 3.21  4.47  4.51  at least 0        extraction CI
+Inactive-input feedthrough at 28 GHz (dB)        -47.2 -46.4 -44.6 at most -30       extraction CI
+Static deviation over 600 mVppd (%)              0.20  0.24  0.31  at most 4         extraction CI
+Output swing at full scale, outer levels (mVppd) 576   651   656                     extraction CI
+RLM at 56 GBd, 48 symbols a path                 0.983 0.989 0.993 at least 0.92     extraction CI
+RLM at 56 GBd, 160 symbols a path                0.970 0.974 0.984 at least 0.92     extraction CI
+RLM at 64 GBd (stretch)                          0.965 0.990 0.990 at least 0.97     extraction CI
+Inner eye height, 48 symbols a path (mV)         175   186   196                     extraction CI
+Data delay, pins to output (ps)                  9.5   10.1  13.7                    extraction CI
+Clock delay, clock pins to output (ps)           21.4  23.8  31.3                    extraction CI
+Clock-edge glitch, inputs at one level (mVpp)    27.9  31.8  37.1                    extraction CI
+Supply power while interleaving (mW)             358   409   440   at most 580 at tt extraction CI
+Largest Vce from power-up on (V)                 1.33  1.36  1.43  at most 1.5       extraction CI
+Emitter-follower peaking (dB)                    0.45  0.55  0.60  at most 1         extraction CI
+================================================ ===== ===== ===== ================= ========== ===
+
+The output swing at full scale is set by the gain, so the port's nominal
+600 mVppd is a typical figure. The glitch is read over one clock period
+after both inputs have rested at one level for three periods. It scales
+with the level that both paths carry (the glitch runs of the model bench)
+and peaks a few ps after each selector edge, so it lies between the symbol
+centres.
+
+Return loss
+-----------
+
+Differential return loss referred to 100 ohm (50 ohm a side), from an ac run
+of the ports bench with the clock static (SIM, bench ports). The data
+inputs give the same figures, and the clock input and the output give the
+same figures with either selection.
+
+============================ ====== ====== ====== ====== ====== ======
+Port, frequency              tt     slow   slow   fast   Min    Source
+                                    cold   hot    hot
+============================ ====== ====== ====== ====== ====== ======
+Data input, 1 GHz (dB)       46.3   28.4   29.1   27.3   27.3   extraction
+Data input, 28 GHz (dB)      15.2   13.3   12.8   16.8   12.8   extraction
+Data input, 40 GHz (dB)      10.9   9.1    8.5    12.6   8.5    extraction
+Clock input, 1 GHz (dB)      47.6   27.5   27.2   27.2   27.2   extraction
+Clock input, 28 GHz (dB)     18.3   16.7   16.3   19.0   16.3   extraction
+Clock input, 40 GHz (dB)     15.0   13.7   13.3   16.0   13.3   extraction
+Output, 1 GHz (dB)           43.5   27.1   26.1   26.7   26.1   extraction
+Output, 28 GHz (dB)          15.0   13.8   13.3   15.5   13.3   extraction
+Output, 40 GHz (dB)          11.9   10.8   10.4   12.6   10.4   extraction
+============================ ====== ====== ====== ====== ====== ======
+
+The 30 fF load capacitors are outside the output port. The terminations
+are rppd, whose sheet resistance moves with the resistor corner, which sets
+the return loss at 1 GHz.
+
+Supply rejection
+----------------
+
+Differential output per volt of ripple on VCC, from an ac run of the supply
+bench from 10 MHz to 50 GHz with the clock static each way (SIM, bench
+supply). The worst point is at the top of the sweep at every corner. The
+design notes (section Model, entry Supply rejection) name the nodes that
+set it.
+
+=========== ========== ========== ========== ===================== ==========
+Corner      100 MHz    1 GHz      10 GHz     Worst                 Source
+=========== ========== ========== ========== ===================== ==========
+tt          -55.0 dB   -46.8 dB   -40.7 dB   -32.5 dB at 50 GHz    extraction
+slow_cold   -54.3 dB   -46.4 dB   -41.1 dB   -32.3 dB at 50 GHz    extraction
+slow_hot    -55.3 dB   -47.6 dB   -42.7 dB   -34.7 dB at 47.7 GHz  extraction
+fast_hot    -56.0 dB   -47.6 dB   -40.7 dB   -33.7 dB at 50 GHz    extraction
+=========== ========== ========== ========== ===================== ==========
+
+Output noise
+------------
+
+An estimate from .noise of the noise bench with the clock static selecting
+the path under test (SIM, bench noise). ngspice has no periodic noise
+analysis, so the noise that the clock's switching folds into the band is
+not included. The source, clock and load resistors are noiseless, and the
+input-referred figures are referred to the differential pin voltage. The
+two paths agree within 0.02 %.
+
+==================================================== ====== ====== ====== ==========
+Parameter                                            Min    Typ    Max    Source
+==================================================== ====== ====== ====== ==========
+Output noise density at 1 GHz (nV/sqrt(Hz))          8.47   9.09   9.84   extraction
+Output noise density at 28 GHz (nV/sqrt(Hz))         7.63   7.72   7.81   extraction
+Output noise, 10 MHz to 40 GHz (uV rms)              1492   1529   1571   extraction
+Input-referred noise density at 1 GHz (nV/sqrt(Hz))  5.26   5.43   6.22   extraction
+Input-referred noise, 10 MHz to 40 GHz (uV rms)      856    869    1034   extraction
+==================================================== ====== ====== ====== ==========
+
+Trim
+----
+
+Each offset code steers current between the split tails of its path's
+Gilbert cell, and the duty code unbalances the clock amplifier's stages.
+Every code is offset binary, so code 16 is nearest zero. Production trim
+first sets each offset code by a binary search on the sign of the output
+with the clock static and the inputs at zero, and keeps the better of the
+final code and its neighbour. Then the clock runs, the inputs carry
+full-scale DC of opposite sign, and a search on the duty code drives half
+the difference of the output's averages with the inputs straight and
+swapped to zero. ``make trim CORNER= TEMP= SEED=`` runs it.
+
+=============================================================== ====================== ========== ===================
+Parameter                                                       Value                  Source     Run
+=============================================================== ====================== ========== ===================
+Offset range at the output, codes 0 and 31 against 16 (mV, tt)  -53.3 and +50.0        extraction RANGE
+Offset step at the output (mV a code, tt)                       about 3.3              extraction RANGE
+Path A selection duty at duty codes 0, 16 and 31 (%, tt)        44.66, 49.96 and 55.05 extraction RANGE
+Untrimmed output offset, sigma over 200 seeds (mV, tt)          14.0 and 13.8          extraction records/offsets.txt
+Residual offset after trim, 5 seeds at each corner (mV)         0.04 to 1.58           extraction CI
+Duty error after trim, 5 seeds at each corner (% of the period) 0.00 to 0.43           extraction CI
+Codes at 0 or 31 after trim, 20 trims                           none                   extraction CI
+=============================================================== ====================== ========== ===================
+
+With the codes of a trim at 27 C and 3.3 V held, 20 parts (``make drift``,
+records/drift.txt) stay within 3 mV of offset and 1 % of duty error at
+-5 and 85 C and at 3.135 and 3.465 V, except one: seed 5 reads 3.25 mV on
+path B at 85 C, because the offset DAC's low bits gain up to 2.2 % on its
+upper bits from 27 to 85 C. The largest duty error of the 20 parts over
+those conditions is 0.85 % of the period.
+
+Phase window
+------------
+
+The pam4 bench places each DAC symbol's centre on the centre of its
+selection window from the delays that it measures. Moving the data against
+the clock at tt (PHASE, core extracted) leaves the output free of symbol
+errors from -12.5 to +15.0 ps, with RLM at least 0.92 from -12.5 to
++12.5 ps. The first errors appear at -15.0 and +17.5 ps.
+
+Model
+-----
+
+The real-number model (model/lenmux.sv, under Verilator) takes each path's
+offset, third-order compression and response (two poles with a zero, and a
+delay), a selector that moves between the paths with the clock's delay,
+skew and edge, the glitch at each selector edge, the output driver's
+second-order response and compression, and the self-heating tail from the
+block runs of the model bench at the same corner. It runs 8,192 symbols a
+path in about 2 s.
+
+The model bench (SIM, benches model_fit and model) compares the model with
+the transistors over 384 symbols a path (13.7 ns, longer than the
+self-heating tail), whose first 48 symbols a path are the pam4 bench's
+pattern. The RLM is read over those 48 symbols, the levels and the inner eye
+over all of them. Path and driver figures are those of path A.
+
+====================================== ========== ========== ========== ========== ============ ==========
+Figure                                 tt         slow_cold  slow_hot   fast_hot   Limit        Source
+====================================== ========== ========== ========== ========== ============ ==========
+Gain at 1 GHz, pins to load (dB)       4.49       4.25       3.35       4.44       at least 0   model
+RLM over the pam4 pattern, model       0.987      0.988      0.978      0.984                   model
+RLM over the pam4 pattern, transistors 0.990      0.993      0.981      0.986                   extraction
+RLM difference                         0.0034     0.0052     0.0034     0.0023     at most 0.02 model
+Largest mean-level difference (mV)     2.48       2.85       7.38       4.55       at most 4    model
+Inner eye, model (mV)                  198.5      196.2      166.4      193.8                   model
+Inner eye, transistors (mV)            184.0      192.3      170.4      171.9                   extraction
+Inner eye difference (mV)              14.5       3.9        4.0        21.8       at most 10   model
+Path pole (GHz) and q                  57.5, 0.96 52.3, 1.02 48.1, 0.96 62.5, 0.92              model
+Path zero (GHz)                        121        141        none       125                     model
+Driver pole (GHz) and q                79.1, 0.69 67.1, 0.71 60.4, 0.64 91.0, 0.63              model
+Selector edge, 10 to 90 % (ps)         4.4        5.2        6.2        3.3                     model
+Glitch at each edge (% of the level)   8.0        8.1        6.9        7.9                     model
+Self-heating tail (% of a step, ns)    3.4, 12.8  2.9, 13.0  2.1, 13.3  3.7, 12.8               model
+====================================== ========== ========== ========== ========== ============ ==========
+
+The model's inner eye is wider than the transistors' at tt and fast_hot,
+because it lacks part of the output's overshoot after a switch from one
+path to the other (design notes, section Model). Row model_eye is listed in
+signoff/pending with those figures.
+
+Over a PRBS13 pattern, Gray-coded, 8,192 symbols a path, on a part trimmed
+at tt, 27 C and seed 1 (EYE, model, records/eye_tt_27_1.txt):
+
+============================================================== =============================== ==========
+Figure                                                         Value                           Source
+============================================================== =============================== ==========
+Mean levels (mV)                                               -325.3, -110.1, 110.1 and 326.2 model
+Eye heights at the symbol centre, lower, middle and upper (mV) 193.5, 198.2 and 191.4          model
+Middle eye width at its threshold (ps)                         12.7                            model
+RLM                                                            0.982                           model
+Trim codes ofsa, ofsb and dcc                                  10, 10 and 16                   extraction
+Residual offset after trim, paths A and B (mV)                 1.00 and 1.03                   extraction
+============================================================== =============================== ==========
+
+Curves
+------
+
+.. figure:: lenmux_ac.png
+
+   Gain from the input pins to the loaded output at the four corners, both
+   paths (``make plots``, extraction).
+
+.. figure:: lenmux_dc.png
+
+   Static transfer at tt and its deviation from the least-squares line over
+   the span that gives 600 mVppd out (``make plots``, extraction).
+
+.. figure:: lenmux_pam4_tt.png
+
+   Output of the pam4 bench's pattern run at tt, 48 symbols a path, with the
+   symbol centres marked (``make plots``, extraction).
+
+.. figure:: lenmux_eye_tt_27_1.png
+
+   The model's eye over 8,192 symbols a path on the part of seed 1 trimmed at
+   tt and 27 C (``make eye CORNER=tt TEMP=27 SEED=1``, model).
+
+.. figure:: lenmux_core_layout.png
+
+   The drawn selector core (``make layout-png``).

@@ -14,7 +14,7 @@ The selector is a linearized Gilbert selector: one emitter-degenerated Gilbert c
  iref    --> bias --> every block
 ```
 
-The selector core (both Gilbert cells, quads, output and dummy cascodes and loads, and the tail reference) is drawn by hand in layout/lenmux_core.tcl and extracted with its parasitic capacitance, and every bench of the macro simulates the extracted core. The other blocks are schematics with estimated wire loads on the nets that would leave them.
+The datasheet, doc/datasheet.rst, gives the ports, operating conditions and characteristics over the corners, each figure marked as coming from the extraction or the model. The selector core (both Gilbert cells, quads, output and dummy cascodes and loads, and the tail reference) is drawn by hand in layout/lenmux_core.tcl and extracted with its parasitic capacitance, and every bench of the macro simulates the extracted core. The other blocks are schematics with estimated wire loads on the nets that would leave them.
 
 ## Results
 
@@ -38,7 +38,10 @@ Every figure below is from the .ci/run of revision 8b26994 on a clean clone on 2
 | RLM over 160 symbols at 56 GBd (project row) | at least 0.92 | 0.974 | 0.984 | 0.981 | 0.970 | pam4_160 | core extracted |
 | Stretch: bandwidth (GHz) | at least 45 | 69.3 | 64.3 | 48.5 | 69.1 | ac | core extracted |
 | Stretch: RLM at 64 GBd | at least 0.97 | 0.990 | 0.989 | 0.965, missed | 0.987 | pam4_64 | core extracted |
-| Model against transistors, RLM | at most 0.02 | not built | | | | model | |
+| Model against transistors, RLM difference | at most 0.02 | 0.0034 | 0.0052 | 0.0034 | 0.0023 | model | model and core extracted |
+| Model against transistors, largest level difference (mV, project row) | at most 4 | 2.48 | 2.85 | 7.38, missed | 4.55, missed | model | model and core extracted |
+| Model against transistors, inner eye difference (mV, project row) | at most 10 | 14.5, missed | 3.90 | 4.02 | 21.8, missed | model | model and core extracted |
+| Model's gain at 1 GHz (dB, project row) | at least 0 | 4.49 | 4.25 | 3.35 | 4.44 | model_fit | model |
 
 The stretch RLM at 64 GBd, 0.981 at slow_hot at revision 7580256, is missed there now: 0.965 with the core extracted and 0.968 with the core's schematic (one pam4_64 run at slow_hot on revision beb3b3b), so the layout costs little of it. A stretch row gates nothing; the miss, two attempts at it and the timing runs are in the design notes, and the row is listed in signoff/pending. The crossed corners, the 200-seed offset record, the drift of trimmed parts over temperature and the phase window are in records/ and in the design notes.
 
@@ -61,11 +64,13 @@ The full iref must flow for at least 4 ns before VCC rises through 1.5 V and mus
 
 `make typ` runs the pam4 bench at the typical corner and prints the four output levels and the RLM. `make trim CORNER=tt TEMP=27 SEED=1` runs production trim on the macro with the extracted core and prints both codes and the residuals before and after trim.
 
+`make model` builds the real-number model (model/lenmux.sv and its testbench) with Verilator. `make eye CORNER=tt TEMP=27 SEED=1` trims the part of that mismatch seed at that corner and temperature, takes the model's parameters from block runs with the trimmed codes, runs a PRBS13 pattern of 8,192 symbols a path through the model, prints the eye heights, the middle eye's width and the RLM, and writes records/eye_CORNER_TEMP_SEED.txt and doc/lenmux_eye_CORNER_TEMP_SEED.png. `make plots` remakes the datasheet's curves from the transistors (gnuplot, which it installs if missing).
+
 `make layout` draws the selector core with Magic (build/layout/lenmux_core.gds), `make extract` extracts it as signoff does, `make pex` runs the ac bench at one corner (`CORNER=tt`) on the extracted core beside the schematic and prints bandwidth and feedthrough of both paths, and `make layout-png` remakes doc/lenmux_core_layout.png.
 
-The records under records/ come from longer targets, run outside CI: `make offsets SAMPLES=200` (untrimmed offsets over mismatch seeds), `make drift` (20 parts trimmed at 27 C with their codes held at -5 and 85 C), `make crossings` (the shortest benches at the crossed corners that the specification's ranges allow) and `make phase` (the clock-to-data phase window). `JOBS=N` runs the seeds or crossings N at a time, one ngspice thread each.
+The records under records/ come from longer targets, run outside CI: `make offsets SAMPLES=200` (untrimmed offsets over mismatch seeds), `make drift` (20 parts trimmed at 27 C with their codes held at -5 and 85 C), `make crossings` (the shortest benches at the crossed corners that the specification's ranges allow) and `make phase` (the clock-to-data phase window, stepped out until symbol errors appear on both sides, at most `STEPS=6` steps of 2.5 ps a side). `JOBS=N` runs the seeds, crossings or skews N at a time, one ngspice thread each.
 
-`make check` is the test command: it runs the tests of the project's measurement and search code (`make test`) and then `signoff run` on every configuration in signoff/. The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Tcl 8.6 and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. Rows that are not met yet, and parts of the specification that are not built yet, are listed in signoff/pending.
+`make check` is the test command: it runs the tests of the project's measurement and search code (`make test`) and then `signoff run` on every configuration in signoff/. The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Verilator 5, Tcl 8.6 and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. Rows that are not met yet, and parts of the specification that are not built yet, are listed in signoff/pending.
 
 ## Files
 
@@ -73,9 +78,10 @@ The records under records/ come from longer targets, run outside CI: `make offse
 |---|---|
 | cells/ | one subcircuit a file, and the top netlist lenmux.spice |
 | benches/ | the ngspice decks of the benches in signoff/lenmux.toml |
-| tools/ | Tcl: pattern generator, readers of bench output, trim search, probe lists |
+| model/ | the real-number model of the macro and its testbench (SystemVerilog, Verilator) |
+| tools/ | Tcl: pattern generators, readers of bench output, trim search, the model's block fits and bench, probe lists, plots |
 | tests/ | tcltest files, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the configuration, the locked limits and the pending list |
 | layout/ | the Magic script of the drawn core, the KLayout script of its four-emitter HBT cell and the generator of its picture |
-| doc/ | design review, design notes and the picture of the drawn core |
+| doc/ | datasheet, design review, design notes, and the datasheet's pictures |
 | records/ | records of the longer make targets |
