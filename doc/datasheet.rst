@@ -39,10 +39,11 @@ runs are named as follows.
 Run       Command
 ========= =====================================================================
 CI        ``signoff run signoff/lenmux.toml`` in the .ci/run of revision
-          8b26994 on a clean clone (the circuits and benches behind these
-          figures are unchanged since)
-SIM       ``signoff sim signoff/lenmux.toml BENCH --corner C -j 1`` on
-          revision 5357b62, at each of the four corners
+          82787bc on a clean clone
+SIM       ``signoff sim signoff/lenmux.toml BENCH --corner C -j 1`` with the
+          benches of revision 5357b62, at each of the four corners (signoff
+          runs the ports, supply and noise benches only here, since no row
+          uses them)
 EYE       ``make eye CORNER=tt TEMP=27 SEED=1`` on revision 5357b62
 PHASE     ``make phase``, records/phase.txt
 RANGE     ``tclsh tools/trim.tcl --range tt 27 0`` on revision 028fdd5
@@ -247,7 +248,7 @@ second-order response and compression, and the self-heating tail from the
 block runs of the model bench at the same corner. It runs 8,192 symbols a
 path in about 2 s.
 
-The model bench (SIM, benches model_fit and model) compares the model with
+The model bench (CI, benches model_fit and model) compares the model with
 the transistors over 384 symbols a path (13.7 ns, longer than the
 self-heating tail), whose first 48 symbols a path are the pam4 bench's
 pattern. The RLM is read over those 48 symbols, the levels and the inner eye

@@ -575,9 +575,13 @@ with its clock static for the path's and the driver's responses, a dc sweep
 of each path for the compression and offsets, a 420 ps transient with
 opposite full-scale inputs for the selector's delay, skew and edge, two
 with equal inputs for the glitch, and a 40 ns step for the self-heating
-tail. The figures below come from refits on the block and pattern runs of
-one ``signoff sim signoff/lenmux.toml model`` run at each corner, so every
-variant meets the same transistor runs.
+tail. The block runs and the model's own figures form the short bench
+model_fit, and the bench model adds the 384-symbol transistor run and the
+comparison, so the model's gain is read as model_fit.gain_db and the
+core-load fault that must move it reruns about 3 minutes a corner instead
+of about 16. The figures below come from refits on the block and pattern
+runs of one ``signoff sim signoff/lenmux.toml model`` run at each corner, so
+every variant meets the same transistor runs.
 
 Inner eye wider in the model than in the transistors
    The model's inner eye over 384 symbols a path is wider than the
@@ -614,9 +618,10 @@ Inner eye wider in the model than in the transistors
       the mixed core (both quads conduct at a crossing, so opposite inputs
       give no glitch): 14.1 and 1.8 mV.
 
-   The model keeps variants 2, 3 (second-order section) and 6, because they
-   follow the transistors' samples most closely, and row model_eye is listed
-   in signoff/pending. The next place to look is a core node model of its
+   The model keeps variants 2, 3 (second-order section) and 6. Variant 2
+   halves the rms difference of the samples, variant 3 lets the selector
+   follow the core in volts at slow_hot (next entry), and variant 6 is what
+   the equal-input runs show. Row model_eye is listed in signoff/pending. The next place to look is a core node model of its
    own, a pole after the selector that the path's response then excludes.
 
 Outer levels beyond the transistors' at slow_hot
@@ -746,3 +751,12 @@ about 1.3 minutes) and signoff/lenmux.toml (spec 23 minutes, the two faults
 1.6 minutes). Before the drawn core, at revision cbbb6bf, it took 35 minutes
 and 164 CPU-minutes ("Facts and traps of signoff, ngspice and the kit",
 section CPU).
+
+With the model benches, the whole .ci/run of revision 82787bc on a clean
+clone with an empty HOME took 37 min 57 s of wall time and 239 CPU-minutes
+(8 cores, no other run): the spec check of signoff/lenmux.toml 29 minutes
+and its three faults 6.2 minutes. It is over the 30 minutes that CI aims at.
+The model bench at slow_hot (about 22 minutes, most of it the 384-symbol
+transistor run) and the trims decide the spec check's length, so a shorter
+transistor run in the model bench, which must stay longer than the 13 ns
+self-heating tail, is where time would be won.

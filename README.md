@@ -18,7 +18,7 @@ The datasheet, doc/datasheet.rst, gives the ports, operating conditions and char
 
 ## Results
 
-Every figure below is from the .ci/run of revision 8b26994 on a clean clone on 2026-12-20 (`signoff run signoff/lenmux.toml`, SIGNOFF OPEN with only the model's row open), worst case at each corner. In every bench the selector core is extracted from its layout with its wiring capacitance (457 fF; wire resistance is not extracted) and the other blocks are schematics with estimated wire loads, so each figure is marked "core extracted". Bandwidth and feedthrough, which the specification measures on the extracted core, give the same worst figures and ranges in `signoff run signoff/core.toml` of that run, which also passed DRC and LVS of the drawn core. Trim rows are the worst of five fixed mismatch seeds. The corners are in the locked limits: tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -5 C), slow_hot (ss, 3.135 V, 85 C) and fast_hot (ff, 3.465 V, 85 C).
+Every figure below is from the .ci/run of revision 82787bc on a clean clone on 2026-12-20 (`signoff run signoff/lenmux.toml`, SIGNOFF OPEN with only the model's level and eye rows open, and all three planted faults caught), worst case at each corner. In every bench the selector core is extracted from its layout with its wiring capacitance (457 fF; wire resistance is not extracted) and the other blocks are schematics with estimated wire loads, so each figure is marked "core extracted". Bandwidth and feedthrough, which the specification measures on the extracted core, give the same worst figures and ranges in `signoff run signoff/core.toml` of that run, which also passed DRC and LVS of the drawn core. Trim rows are the worst of five fixed mismatch seeds. The corners are in the locked limits: tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -5 C), slow_hot (ss, 3.135 V, 85 C) and fast_hot (ff, 3.465 V, 85 C).
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
