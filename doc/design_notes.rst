@@ -453,10 +453,25 @@ Stretch RLM at 64 GBd missed at slow_hot
      symbol errors.
 
    The miss follows the timing of the selection within the symbol and not
-   the core's load or degeneration; the clock path at 32 GHz and slow_hot
-   is the next place to look. Neither change was kept. The row stays listed
-   in signoff/pending with its figure of 0.965 until the rest of the
-   specification is built; a stretch row gates nothing.
+   the core's load or degeneration. Neither change was kept.
+
+   * Attempt 3, once the rest of the specification was built, the
+     compensation of the level-shift dividers, which sets how a level is
+     reached within a symbol (revision 0e007d8, scratch copies, one
+     pam4_64 run at slow_hot each): the input buffers' bypass at 50 and
+     37 um instead of 43 gave RLM 0.9642 and 0.9664, and the output
+     driver's bypass at 40 and 30 um instead of 34.5 gave 0.9604 and
+     0.9702.
+
+   Less bypass in the output driver meets the stretch row at slow_hot by
+   0.0002 in that one run. With 30 um, single runs also gave RLM 0.9899 at
+   56 GBd and 0.9902 at 64 GBd at tt, and at slow_hot 48.6 GHz of bandwidth
+   and 3.09 dB of gain (3.21 dB now). It leaves that divider
+   under-compensated, which moves the step response and the settling at
+   every corner that the bypass was sized for, so it would need the whole
+   check, the records and the model's figures again. It is not kept while
+   the stretch row gates nothing, and the row stays listed in
+   signoff/pending with its figure of 0.965.
 
 Trim
 ----

@@ -43,7 +43,7 @@ Every figure below is from the .ci/run of revision 82787bc on a clean clone on 2
 | Model against transistors, inner eye difference (mV, project row) | at most 10 | 14.5, missed | 3.90 | 4.02 | 21.8, missed | model | model and core extracted |
 | Model's gain at 1 GHz (dB, project row) | at least 0 | 4.49 | 4.25 | 3.35 | 4.44 | model_fit | model |
 
-The stretch RLM at 64 GBd, 0.981 at slow_hot at revision 7580256, is missed there now: 0.965 with the core extracted and 0.968 with the core's schematic (one pam4_64 run at slow_hot on revision beb3b3b), so the layout costs little of it. A stretch row gates nothing; the miss, two attempts at it and the timing runs are in the design notes, and the row is listed in signoff/pending. The crossed corners, the 200-seed offset record, the drift of trimmed parts over temperature and the phase window are in records/ and in the design notes.
+The stretch RLM at 64 GBd, 0.981 at slow_hot at revision 7580256, is missed there now: 0.965 with the core extracted and 0.968 with the core's schematic (one pam4_64 run at slow_hot on revision beb3b3b), so the layout costs little of it. A stretch row gates nothing; the miss, three attempts at it and the timing runs are in the design notes, and the row is listed in signoff/pending. One variant of the third attempt, less bypass in the output driver, met it by 0.0002 in a single run and was not adopted, because it moves the settling at every corner. The crossed corners, the 200-seed offset record, the drift of trimmed parts over temperature and the phase window are in records/ and in the design notes.
 
 ## Ports
 
