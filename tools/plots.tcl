@@ -30,13 +30,15 @@ proc plots::draw {script png data args} {
     puts [format "%s: %d kB" $png [expr {([file size $png] + 1023) / 1024}]]
 }
 
-proc plots::write {path blocks} {
+# blocks of rows, two blank lines apart (gnuplot's data sets) or, with
+# separator "", one (separate lines of one data set)
+proc plots::write {path blocks {separator "\n"}} {
     set channel [open $path w]
     foreach block $blocks {
         foreach row $block {
             puts $channel [join $row " "]
         }
-        puts $channel "\n"
+        puts $channel $separator
     }
     close $channel
 }
@@ -238,14 +240,7 @@ proc plots::eye {wavePath first step png caption {symbols {}}} {
     }
     file mkdir $scratch
     set data [file join $scratch eye-[file rootname [file tail $png]].dat]
-    set channel [open $data w]
-    foreach trace $blocks {
-        foreach row $trace {
-            puts $channel [join $row " "]
-        }
-        puts $channel ""
-    }
-    close $channel
+    plots::write $data $blocks ""
     plots::draw eye.gp $png $data $caption [expr {1e12 * $step}]
 }
 
