@@ -7,10 +7,11 @@ JOBS ?= 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PROBES := build/probes/vce_max.inc
 PATTERNS := tests/cases/pam4_28g.txt tests/cases/pam4_32g.txt
-LAYOUT := build/layout/lenmux_core.gds
-EXTRACTED := build/extracted/lenmux_core.spice
+DRAWN := $(patsubst layout/lenmux_%.tcl,%,$(wildcard layout/lenmux_*.tcl))
+LAYOUTS := $(DRAWN:%=build/layout/lenmux_%.gds)
+EXTRACTED := $(DRAWN:%=build/extracted/lenmux_%.spice)
 MODEL := build/model/lenmux_tb
-PYTHON_EXE ?= python3
+export PYTHON_EXE ?= python3
 MAGIC ?= magic
 
 export PDK := ihp-sg13g2
@@ -18,35 +19,34 @@ export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all test check typ trim offsets drift crossings phase patterns layout extract pex layout-png model eye plots clean
 
-all: $(PROBES) $(LAYOUT) $(MODEL)
+all: $(PROBES) $(LAYOUTS) $(MODEL)
 
 $(PROBES): tools/probes.tcl $(wildcard cells/*.spice)
 	$(TCLSH) tools/probes.tcl build/probes
 
-layout: $(LAYOUT)
-
-build/layout/npn13G2_nx4.gds: layout/npn13G2_nx4.py
-	mkdir -p build/layout
-	$(PYTHON_EXE) layout/npn13G2_nx4.py build/layout
+layout: $(LAYOUTS)
 
 # magic exits 0 even when the script stops early, so the gds must be new
-$(LAYOUT): layout/lenmux_core.tcl build/layout/npn13G2_nx4.gds
+build/layout/lenmux_%.gds: layout/lenmux_%.tcl layout/common.tcl layout/pcell.py
+	mkdir -p build/layout
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-		layout/lenmux_core.tcl > build/layout/lenmux_core.log 2>&1 < /dev/null
-	test -s $@ || { tail -20 build/layout/lenmux_core.log; exit 1; }
+		layout/lenmux_$*.tcl > build/layout/lenmux_$*.log 2>&1 < /dev/null
+	test -s $@ || { tail -20 build/layout/lenmux_$*.log; exit 1; }
 
-$(EXTRACTED): $(LAYOUT) cells/lenmux_core.spice
-	$(SIGNOFF) extract signoff/core.toml lenmux_core
+build/extracted/lenmux_%.spice: build/layout/lenmux_%.gds cells/lenmux_%.spice
+	$(SIGNOFF) extract signoff/$*.toml lenmux_$*
 
 extract: $(EXTRACTED)
 
-pex: $(LAYOUT)
+pex: $(LAYOUTS)
 	$(TCLSH) tools/pex.tcl $(CORNER)
 
-# doc/lenmux_core_layout.png is committed; this remakes it from the layout
-layout-png: $(LAYOUT)
-	$(PYTHON_EXE) layout/lenmux_core_png.py $(LAYOUT) doc/lenmux_core_layout.png
+# doc/lenmux_BLOCK_layout.png are committed; this remakes them from the layouts
+layout-png: $(LAYOUTS)
+	for block in $(DRAWN); do \
+		$(PYTHON_EXE) layout/layout_png.py build/layout/lenmux_$$block.gds doc/lenmux_$${block}_layout.png || exit 1; \
+	done
 
 model: $(MODEL)
 
@@ -66,13 +66,13 @@ patterns:
 test: $(MODEL)
 	$(TCLSH) tests/all.tcl
 
-check: test $(PROBES) $(LAYOUT) $(MODEL)
+check: test $(PROBES) $(LAYOUTS) $(MODEL)
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-typ: $(PROBES) $(LAYOUT)
+typ: $(PROBES) $(LAYOUTS)
 	$(SIGNOFF) sim signoff/lenmux.toml pam4 --corner tt | grep -E '^pam4 tt'
 
 trim: $(PROBES) $(EXTRACTED)
@@ -84,11 +84,11 @@ offsets: $(PROBES) $(EXTRACTED)
 drift: $(PROBES) $(EXTRACTED)
 	$(TCLSH) tools/records.tcl drift records/drift.txt $(or $(SAMPLES),20) $(JOBS)
 
-crossings: $(PROBES) $(LAYOUT)
+crossings: $(PROBES) $(LAYOUTS)
 	$(TCLSH) tools/crossings.tcl records/crossings.txt $(JOBS)
 
 # the datasheet's curves from the transistors; the model's eye comes from make eye
-plots: $(PROBES) $(LAYOUT)
+plots: $(PROBES) $(LAYOUTS)
 	command -v gnuplot > /dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
 	$(TCLSH) tools/plots.tcl datasheet
 
@@ -97,7 +97,7 @@ eye: $(PROBES) $(EXTRACTED) $(MODEL)
 	command -v gnuplot > /dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
 	$(TCLSH) tools/model_bench.tcl eye $(CORNER) $(TEMP) $(SEED)
 
-phase: $(PROBES) $(LAYOUT)
+phase: $(PROBES) $(LAYOUTS)
 	$(TCLSH) tools/records.tcl phase records/phase.txt $(or $(STEPS),6) $(JOBS)
 
 clean:

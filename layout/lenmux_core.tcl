@@ -1,53 +1,10 @@
 # selector core and dummy path, drawn from the kit's device cells
-# run from the project root after layout/npn13G2_nx4.py; writes build/layout/lenmux_core.gds
+# writes build/layout/lenmux_core.gds
 
-set build build/layout
-set kit $env(PDK_ROOT)/ihp-sg13g2
+source layout/common.tcl
 
-# gds writer for the extblock marker
-# Magic writes rppd without EXTBlock (111/0), so LVS would find no resistor there. Each
-# resistor gets a read-only marker cell that covers its body and heads as the kit's own
-# rppd cell does.
-proc gds_real {value} {
-    set exponent 64
-    while {$value >= 1.0} {set value [expr {$value / 16.0}]; incr exponent}
-    while {$value < 0.0625} {set value [expr {$value * 16.0}]; incr exponent -1}
-    binary format W [expr {($exponent << 56) | wide($value * 2.0**56 + 0.5)}]
-}
-
-proc gds_record {type {data ""}} {
-    if {[string length $data] % 2} {append data \0}
-    return [binary format SuH4 [expr {[string length $data] + 4}] $type]$data
-}
-
-proc write_marker {path name width height} {
-    set x [expr {round($width * 500)}]
-    set y [expr {round($height * 500)}]
-    set date [binary format S12 {2000 1 1 0 0 0 2000 1 1 0 0 0}]
-    set gds [gds_record 0002 [binary format S 600]][gds_record 0102 $date][gds_record 0206 marker]
-    append gds [gds_record 0305 [gds_real 0.001][gds_real 1e-9]]
-    append gds [gds_record 0502 $date][gds_record 0606 $name][gds_record 0800]
-    append gds [gds_record 0D02 [binary format S 111]][gds_record 0E02 [binary format S 0]]
-    append gds [gds_record 1003 [binary format I10 [list -$x -$y $x -$y $x $y -$x $y -$x -$y]]]
-    append gds [gds_record 1100][gds_record 0700][gds_record 0400]
-    set channel [open $path wb]
-    puts -nonewline $channel $gds
-    close $channel
-}
-
-# device cells
-box values 0 0 0 0
-gds readonly true
-gds read $kit/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
-gds read $build/npn13G2_nx4.gds
-
-proc resistor {w l} {
-    set cell [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 guard 0]
-    # poly grown by 0.2 um across the body and by 0.18 um at the heads
-    write_marker $::build/extblock_$cell.gds extblock_$cell [expr {$w + 0.4}] [expr {$l + 1.22}]
-    gds read $::build/extblock_$cell.gds
-    return $cell
-}
+read_kit
+pcell npn13G2_nx4 npn13G2 Nx=4
 
 set load_length [dict create out 1.66 dummy 1.66]
 dict for {kind length} $load_length {
@@ -55,7 +12,7 @@ dict for {kind length} $load_length {
 }
 set r_deg [resistor 2 0.9]
 set r_tail [resistor 2 3.59]
-set c_load [magic::gencell_makecell sg13g2::cap_cmim w 2.6 l 2.6]
+set c_load [capacitor 2.6 2.6]
 
 load lenmux_core
 box values 0 0 0 0
@@ -64,32 +21,8 @@ box values 0 0 0 0
 # y is absolute; a half is drawn in outward distance d from the cascode emitters
 set side 1
 
-proc rect {layers x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    foreach layer $layers {
-        paint $layer
-    }
-}
-
 proc hrect {layers x1 d1 x2 d2} {
     rect $layers $x1 [expr {$::side * $d1}] $x2 [expr {$::side * $d2}]
-}
-
-proc place {cell x y orient} {
-    getcell $cell $orient child 0 0 parent ${x}um ${y}um
-}
-
-proc resistor_at {cell x y orient} {
-    place $cell $x $y $orient
-    place extblock_$cell $x $y $orient
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect {} $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-    select clear
 }
 
 # the A half lies above the cascodes, flipped, so both halves face the cascodes
