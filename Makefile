@@ -5,6 +5,10 @@ TEMP ?= 27
 SEED ?= 1
 JOBS ?= 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCK_CONFIGS := $(filter-out lenmux,$(patsubst signoff/%.toml,%,$(CONFIGS)))
+CORES ?= 8
+BLOCK_CORES ?= 1
+MACRO_CORES := $(shell expr $(CORES) - $(BLOCK_CORES))
 PROBES := build/probes/vce_max.inc
 PATTERNS := tests/cases/pam4_28g.txt tests/cases/pam4_32g.txt
 DRAWN := $(patsubst layout/lenmux_%.tcl,%,$(wildcard layout/lenmux_*.tcl))
@@ -66,14 +70,30 @@ patterns:
 test: $(MODEL)
 	$(TCLSH) tests/all.tcl
 
-check: test $(PROBES) $(LAYOUTS) $(MODEL)
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+# The macro's configuration runs beside the blocks' ones, which run one after another
+# on the remaining cores. Every configuration is judged, and the worst exit status is
+# returned.
+check: test $(PROBES) $(LAYOUTS) $(EXTRACTED) $(MODEL)
+	@rm -rf build/check && mkdir -p build/check
+	@$(call judge,lenmux,$(MACRO_CORES)) & \
+	for config in $(BLOCK_CONFIGS); do $(call judge,$$config,$(BLOCK_CORES)); done; \
+	wait; \
+	echo; \
+	worst=0; \
+	for config in lenmux $(BLOCK_CONFIGS); do \
+		status=$$(cat build/check/$$config.status 2>/dev/null || echo 2); \
+		echo "signoff/$$config.toml: $$(tail -n 1 build/check/$$config.log 2>/dev/null), exit $$status"; \
+		if [ "$$status" -gt "$$worst" ]; then worst=$$status; fi; \
+	done; \
+	exit $$worst
+
+judge = { $(SIGNOFF) run signoff/$(1).toml -j $(2) > build/check/$(1).log 2>&1; echo $$? > build/check/$(1).status; \
+	echo; echo "signoff run signoff/$(1).toml -j $(2)"; cat build/check/$(1).log; }
 
 typ: $(PROBES) $(LAYOUTS)
-	$(SIGNOFF) sim signoff/lenmux.toml pam4 --corner tt | grep -E '^pam4 tt'
+	$(SIGNOFF) sim signoff/lenmux.toml pam4 --corner tt -j 1 > build/typ.log 2>&1 || { tail -20 build/typ.log; exit 1; }
+	@echo "pam4 at tt (signoff sim signoff/lenmux.toml pam4 --corner tt)"
+	@$(TCLSH) tools/typ.tcl build/signoff/lenmux.sim.pam4/spec/pam4/tt
 
 trim: $(PROBES) $(EXTRACTED)
 	$(TCLSH) tools/trim.tcl $(CORNER) $(TEMP) $(SEED)

@@ -1,12 +1,5 @@
 lenmux small-signal response
-.include ../cells/lenmux.spice
-.include ../cells/lenmux_bias.spice
-.include ../cells/lenmux_inbuf.spice
-.include ../cells/lenmux_clkamp.spice
-.include ../cells/lenmux_core.spice
-.include ../cells/lenmux_core_bias.spice
-.include ../cells/lenmux_idac.spice
-.include ../cells/lenmux_outdrv.spice
+.include cells.inc
 
 vcc vcc 0 {vdd}
 iref 0 iref 100u

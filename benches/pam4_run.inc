@@ -1,5 +1,5 @@
 * the pam4 and pam4_64 decks: rate and pattern come from the deck
-.include ../cells/lenmux.spice
+.include cells.inc
 .include ../build/probes/vce_save.inc
 
 .include pam4_stimulus.inc

@@ -1,0 +1,11 @@
+* every leaf cell, for the configurations that supply only their own block; the
+* drawn blocks come in extracted (make extract), because their schematics carry no
+* wiring
+.include ../cells/lenmux.spice
+.include ../cells/lenmux_bias.spice
+.include ../cells/lenmux_core_bias.spice
+.include ../cells/lenmux_idac.spice
+.include ../cells/lenmux_inbuf.spice
+.include ../cells/lenmux_clkamp.spice
+.include ../cells/lenmux_outdrv.spice
+.include ../build/extracted/lenmux_core.spice
