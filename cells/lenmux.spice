@@ -24,6 +24,14 @@ xc_w_da_p da_p vee cparasitic c=5f ; 50 um buffer to core
 xc_w_da_n da_n vee cparasitic c=5f
 xc_w_db_p db_p vee cparasitic c=5f
 xc_w_db_n db_n vee cparasitic c=5f
+xc_w_ina_p ina_p vee cparasitic c=15f ; pad to the input buffer's termination, about 150 um
+xc_w_ina_n ina_n vee cparasitic c=15f
+xc_w_inb_p inb_p vee cparasitic c=15f
+xc_w_inb_n inb_n vee cparasitic c=15f
+xc_w_inbuf_da_p da_p vee cparasitic c=10f ; input buffer outputs to the core data bases, about 100 um
+xc_w_inbuf_da_n da_n vee cparasitic c=10f
+xc_w_inbuf_db_p db_p vee cparasitic c=10f
+xc_w_inbuf_db_n db_n vee cparasitic c=10f
 xc_w_core_p core_p vee cparasitic c=5f ; 50 um core to driver
 xc_w_core_n core_n vee cparasitic c=5f
 xc_w_ofsa_p ofsa_p vee cparasitic c=5f ; split tails to the offset dacs

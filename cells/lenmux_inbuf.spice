@@ -26,8 +26,6 @@ xr_gcas_e gcas_e vee vee rppd w=2u l=17.85u b=0
 xr_term_p in_p ctr vee rppd w=6u l=0.885u b=0
 xr_term_n in_n ctr vee rppd w=6u l=0.885u b=0
 xc_ctr vcc ctr cap_cmim w=20u l=20u
-xc_w_in_p in_p vee cparasitic c=15f ; pad to termination, about 150 um
-xc_w_in_n in_n vee cparasitic c=15f ; pad to termination, about 150 um
 
 * centre tap bias
 * the tap sits at vcc - 0.40 and feeds the centre tap through 1 kohm, which keeps
@@ -56,13 +54,12 @@ xq_ef_n4 col_n in_n ef_n vee npn13G2 Nx=2
 * bypass and the core's base capacitance leave a step of a few percent in the gain
 * above 1 GHz that settles over tens of picoseconds. the bypass is sized for a flat
 * step response midway between the corners, within 0.5 % of the step.
+* each bypass has its bottom plate, the second terminal, on the follower emitter.
 xr_shift_p ef_p out_p vee rppd w=16u l=2.97u b=0 ; wide for matching
 xr_shift_n ef_n out_n vee rppd w=16u l=2.97u b=0 ; wide for matching
-xc_shift_p ef_p out_p cap_cmim w=43u l=43u
-xc_shift_n ef_n out_n cap_cmim w=43u l=43u
+xc_shift_p out_p ef_p cap_cmim w=43u l=43u
+xc_shift_n out_n ef_n cap_cmim w=43u l=43u
 xr_shift_comp out_p out_n vee rppd w=1u l=13.35u b=0
-xc_w_out_p out_p vee cparasitic c=10f ; to the core data bases, about 100 um
-xc_w_out_n out_n vee cparasitic c=10f ; to the core data bases, about 100 um
 
 * follower sources
 * 0.4 V of emitter degeneration keeps a source mismatch to a small part of the shift
