@@ -18,6 +18,8 @@ xofsb vcc vee ib_ofsb ofsb0 ofsb1 ofsb2 ofsb3 ofsb4 ofsb_p ofsb_n lenmux_idac un
 xdcc vcc vee ib_dcc dcc0 dcc1 dcc2 dcc3 dcc4 dcc_p dcc_n lenmux_idac unit=32u
 
 * wiring between blocks
+xc_w_ck_p ck_p vee cparasitic c=5f ; clock pad to the clock amplifier's termination, about 30 um
+xc_w_ck_n ck_n vee cparasitic c=5f
 xc_w_ckq_p ckq_p vee cparasitic c=5f ; 50 um from the clock amplifier to the core, whose own wiring is extracted
 xc_w_ckq_n ckq_n vee cparasitic c=5f
 xc_w_da_p da_p vee cparasitic c=5f ; 50 um buffer to core

@@ -6,9 +6,6 @@ xr_term_n in_n ctap vee rppd w=10u l=1.66u b=0
 xc_ctap ctap vcc cap_cmim w=30u l=30u
 * holds an unplugged clock input at vcc - 0.4 v, so the stage 1 bases cannot fall
 xr_pin_bias ctap pin_bias vee rppd w=1u l=3.62u b=0
-* pad to termination, about 30 um each
-xc_w_in_p in_p vee cparasitic c=5f
-xc_w_in_n in_n vee cparasitic c=5f
 
 * bias mirror
 * short channels and xc_start turn the mirror on within a fast supply ramp. the diode
@@ -55,9 +52,6 @@ xq_pair1_n2 load1_p in_n tail1 vee npn13G2 Nx=1
 xq_pair1_n3 load1_p in_n tail1 vee npn13G2 Nx=1
 xr_load1_p vcc load1_p vee rppd w=10u l=1.66u b=0
 xr_load1_n vcc load1_n vee rppd w=10u l=1.66u b=0
-* collectors to followers, about 30 um each
-xc_w_load1_p load1_p vee cparasitic c=5f
-xc_w_load1_n load1_n vee cparasitic c=5f
 
 * duty trim
 * dcc_p pulls on load1_n, so a higher code lengthens the high time of out_p.
@@ -112,9 +106,6 @@ xr_efsrc1_n2 efsrc1_n_e2 vee vee rppd w=2u l=0.76u b=0
 xr_efsrc1_n3 efsrc1_n_e3 vee vee rppd w=2u l=0.76u b=0
 xr_damp1_p ef1_p base2_p vee rppd w=20u l=1.27u b=0  ; series r against the next pair's negative input resistance
 xr_damp1_n ef1_n base2_n vee rppd w=20u l=1.27u b=0
-* followers to the next pair, about 50 um each
-xc_w_ef1_p ef1_p vee cparasitic c=8f
-xc_w_ef1_n ef1_n vee cparasitic c=8f
 
 * stage 2 pair
 xq_pair2_p0 col2_n base2_p tail2 vee npn13G2 Nx=1
@@ -129,9 +120,6 @@ xq_casc2_p load2_n casc_base col2_n vee npn13G2 Nx=4
 xq_casc2_n load2_p casc_base col2_p vee npn13G2 Nx=4
 xr_load2_p vcc load2_p vee rppd w=10u l=1.66u b=0
 xr_load2_n vcc load2_n vee rppd w=10u l=1.66u b=0
-* collectors to followers, about 30 um each
-xc_w_load2_p load2_p vee cparasitic c=5f
-xc_w_load2_n load2_n vee cparasitic c=5f
 
 * stage 2 tail
 xm_casc_tail2 tail2 casc_gate tail2_c vee sg13_hv_nmos w=120u l=0.45u ng=12 as=25.8p ad=22.8p ps=145u pd=125u
@@ -173,9 +161,6 @@ xr_efsrc2_n2 efsrc2_n_e2 vee vee rppd w=2u l=0.76u b=0
 xr_efsrc2_n3 efsrc2_n_e3 vee vee rppd w=2u l=0.76u b=0
 xr_damp2_p ef2_p base3_p vee rppd w=20u l=1.27u b=0  ; series r against the next pair's negative input resistance
 xr_damp2_n ef2_n base3_n vee rppd w=20u l=1.27u b=0
-* followers to the next pair, about 50 um each
-xc_w_ef2_p ef2_p vee cparasitic c=8f
-xc_w_ef2_n ef2_n vee cparasitic c=8f
 
 * stage 3 pair
 xq_pair3_p0 col3_n base3_p tail3 vee npn13G2 Nx=1
@@ -190,9 +175,6 @@ xq_casc3_p load3_n casc_base col3_n vee npn13G2 Nx=4
 xq_casc3_n load3_p casc_base col3_p vee npn13G2 Nx=4
 xr_load3_p vcc load3_p vee rppd w=10u l=1.66u b=0
 xr_load3_n vcc load3_n vee rppd w=10u l=1.66u b=0
-* collectors to followers, about 30 um each
-xc_w_load3_p load3_p vee cparasitic c=5f
-xc_w_load3_n load3_n vee cparasitic c=5f
 
 * stage 3 tail
 xm_casc_tail3 tail3 casc_gate tail3_c vee sg13_hv_nmos w=120u l=0.45u ng=12 as=25.8p ad=22.8p ps=145u pd=125u
