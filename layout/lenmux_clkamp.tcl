@@ -20,7 +20,7 @@ set r_ref [resistor 2 1.28]
 set r_trim [resistor 1 3.62]
 set r_hold_n [resistor 1 2.32]
 set r_hold_p [resistor 1 3.10]
-set string [dict create base [resistor 1 2.06] pin $r_trim gate [resistor 1 8.64] trim [resistor 1 8.80]]
+set string [dict create base [resistor 1 2.06] pin [resistor 1 3.62] gate [resistor 1 8.64] trim [resistor 1 8.80]]
 set r_string [resistor 1 1.28]
 set c_large [capacitor 30 30]
 set c_small [capacitor 20 20]
@@ -171,13 +171,13 @@ set row_tail_resistor 9.5
 set rail_axis {9.95 12.0}
 set bus_base {12.6 13.4}
 set row_pair 16.0
-set strip_tail {14.9 17.9}
+set strip_tail {14.7 18.1}
 set bus_col {19.3 21.1}
 set bus_casc_base {21.6 22.2}
 set row_cascode 24.0
 set row_follower 31.5
 set line_load {30.24 30.48}
-set strip_ef {30.4 32.6}
+set strip_ef {30.2 32.8}
 set bus_vcc {33.8 35.0}
 set line_trim {33.6 34.6}
 set bus_dcc {19.7 21.2}
@@ -192,7 +192,6 @@ set bus_ref_tail {7.4 8.0}
 set row_efsrc_resistor 61.0
 set rail_vee {61.45 63.6}
 set rail_top {59.6 64.0}
-set edge 64.2
 
 # m4 tracks along the axis carry the bias from the bias column to the stages
 set track [dict create ref3 {2.75 3.25} ref2 {1.65 2.15} ref1 {0.55 1.05} \
@@ -264,7 +263,7 @@ proc tail {k X} {
     net_label tail${k}_c m2 [expr {$X + 32.5}] -0.5 [expr {$X + 33.5}] 0.5
 
     mos nmos_w120_ng12 [expr {$X + 45.5}] -5.13 270 12 0.83 10 0.45 2.0 5
-    rect m3 [expr {$X + 46.1}] -17.9 [expr {$X + 49.6}] 17.9
+    rect m3 [expr {$X + 46.1}] -18.1 [expr {$X + 49.6}] 18.1
     net_label tail$k m3 [expr {$X + 46.5}] -0.5 [expr {$X + 48.0}] 0.5
 }
 
@@ -279,13 +278,10 @@ proc half {k X} {
     set followers [expr {$k == 3 ? 2 : 1}]
     set sources [expr {$k == 3 ? 6 : 3}]
     set fingers [expr {$k == 3 ? 12 : 6}]
-    set suffix [string index [net $k ef] end]
 
     # pairs: bases from the base bus below, emitters to the tail strip, collectors up
-    set pairs {}
     foreach offset {-10.05 -3.35 3.35 10.05} {
         set x [expr {$middle + $offset}]
-        lappend pairs $x
         hbt npn13G2 $x $row_pair out
         lassign [base $row_pair out] b1 b2
         hrect m1 [expr {$x - 0.9}] [lindex $bus_base 0] [expr {$x + 0.9}] $b2
@@ -452,7 +448,7 @@ proc half {k X} {
     }
 }
 
-proc damp {k x} {
+proc damp {x} {
     global r_damp side strip_ef
     foreach side {1 -1} {
         resistor_at $r_damp $x [expr {$side * 23.1}] 90
@@ -467,7 +463,7 @@ for {set k 1} {$k <= 3} {incr k} {
         half $k $X
     }
     if {$k < 3} {
-        damp $k [lindex $gaps $k]
+        damp [lindex $gaps $k]
     }
 
     # bias lines of the stage on m5, each dropped onto its track
@@ -543,11 +539,11 @@ foreach side {1 -1} {
     hvia 5 6 11.0 34.3 31.2 35.5
 }
 
-# trim resistor from ctap to pin_bias
+# top plates above the axis, and the pin-bias resistor from ctap
 set side 1
 island ctap 6.5
 island pin_bias 47.0
-resistor_at $r_trim 31.0 27.0 0
+resistor_at [dict get $string pin] 31.0 27.0 0
 lane_tap ctap 30.6 24.8 25.1
 lane_tap pin_bias 30.6 28.9 29.2
 
@@ -663,7 +659,8 @@ dict for {name span} $track {
     lassign $span y1 y2
     lassign [lane $name] x1 x2
     set X [dict get $column_x [dict get $reach $name]]
-    rect m4 $x1 $y1 [expr {$X + ($name eq "casc_base" ? 40.0 : 36.0)}] $y2
+    set end [dict get [dict create ref1 3.0 ref2 3.0 ref3 3.0 casc_gate 36.0 casc_base 40.0] $name]
+    rect m4 $x1 $y1 [expr {$X + $end}] $y2
     via 3 4 $x1 [expr {$y1 + 0.05}] $x2 [expr {$y2 - 0.05}]
 }
 
