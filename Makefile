@@ -43,7 +43,7 @@ build/extracted/lenmux_%.spice: build/layout/lenmux_%.gds cells/lenmux_%.spice
 
 extract: $(EXTRACTED)
 
-pex: $(LAYOUTS)
+pex: $(EXTRACTED) $(PROBES)
 	$(TCLSH) tools/pex.tcl $(CORNER)
 
 # doc/lenmux_BLOCK_layout.png are committed; this remakes them from the layouts

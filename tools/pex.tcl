@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # usage: tclsh tools/pex.tcl [CORNER]
 
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
+
 namespace eval pex {
     variable paths {a b}
 }
@@ -43,17 +45,38 @@ proc pex::table {extracted schematic} {
     return [join $lines \n]
 }
 
+# Each drawn block extracted against its schematic, in its own configuration, where
+# the other drawn blocks come in extracted. The clock amplifier's configuration
+# judges the pam4 bench, so its run gives the RLM and the inner eye instead.
 proc pex::run {corner} {
-    set log build/signoff/core.sim.ac/spec/ac/$corner/run.log
-    exec signoff extract signoff/core.toml lenmux_core >@ stdout 2>@ stderr
-    set figures {}
-    foreach netlist {extracted schematic} options {{} --schematic} {
-        file delete $log
-        exec signoff sim signoff/core.toml ac --corner $corner {*}$options >@ stdout 2>@ stderr
-        dict set figures $netlist [pex::figures $log]
+    foreach block {core outdrv inbuf} {
+        set log build/signoff/$block.sim.ac/spec/ac/$corner/run.log
+        set figures {}
+        foreach netlist {extracted schematic} options {{} --schematic} {
+            file delete $log
+            exec signoff sim signoff/$block.toml ac --corner $corner -j 1 {*}$options >@ stdout 2>@ stderr
+            dict set figures $netlist [pex::figures $log]
+        }
+        puts "ac at $corner, lenmux_$block extracted against its schematic"
+        puts [pex::table [dict get $figures extracted] [dict get $figures schematic]]
     }
-    puts "ac at $corner, core extracted against schematic"
-    puts [pex::table [dict get $figures extracted] [dict get $figures schematic]]
+
+    set folder build/signoff/clkamp.sim.pam4/spec/pam4/$corner
+    set lines {}
+    foreach netlist {extracted schematic} options {{} --schematic} {
+        file delete $folder/post.log
+        exec signoff sim signoff/clkamp.toml pam4 --corner $corner -j 1 {*}$options >@ stdout 2>@ stderr
+        set figures [wave::figures $folder/post.log]
+        foreach name {rlm inner_eye_mv} {
+            if {![dict exists $figures $name]} {
+                error "pex: $folder/post.log holds no $name"
+            }
+        }
+        lappend lines [format "%-10s %8.4f %10.2f" $netlist [dict get $figures rlm] [dict get $figures inner_eye_mv]]
+    }
+    puts "pam4 at $corner, lenmux_clkamp extracted against its schematic"
+    puts [format "%-10s %8s %10s" {} rlm inner_eye]
+    puts [join $lines \n]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "pex.tcl"} {
