@@ -26,6 +26,10 @@ xc_w_db_p db_p vee cparasitic c=5f
 xc_w_db_n db_n vee cparasitic c=5f
 xc_w_core_p core_p vee cparasitic c=5f ; 50 um core to driver
 xc_w_core_n core_n vee cparasitic c=5f
+xc_w_in_p core_p vee cparasitic c=10f ; from the core loads to the driver's followers, about 100 um
+xc_w_in_n core_n vee cparasitic c=10f
+xc_w_out_p out_p vee cparasitic c=15f ; driver to the output pad, about 150 um
+xc_w_out_n out_n vee cparasitic c=15f
 xc_w_ofsa_p ofsa_p vee cparasitic c=5f ; split tails to the offset dacs
 xc_w_ofsa_n ofsa_n vee cparasitic c=5f
 xc_w_ofsb_p ofsb_p vee cparasitic c=5f

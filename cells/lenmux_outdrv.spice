@@ -60,8 +60,6 @@ xq_ef_n5 vcc in_n ef_n vee npn13G2 Nx=1
 xq_ef_n6 vcc in_n ef_n vee npn13G2 Nx=1
 xq_ef_n7 vcc in_n ef_n vee npn13G2 Nx=1
 xq_ef_n8 vcc in_n ef_n vee npn13G2 Nx=1
-xc_w_in_p in_p vee cparasitic c=10f ; from the core loads, about 100 um
-xc_w_in_n in_n vee cparasitic c=10f ; from the core loads, about 100 um
 
 * level shift
 * xr_shift_comp makes the bypassed shift a compensated divider, which keeps the gain
@@ -70,8 +68,8 @@ xc_w_in_n in_n vee cparasitic c=10f ; from the core loads, about 100 um
 * that remains is within 2.5 % of the step and settles with about 120 ps.
 xr_shift_p ef_p base_p vee rppd w=16u l=4.6u b=0
 xr_shift_n ef_n base_n vee rppd w=16u l=4.6u b=0
-xc_shift_p ef_p base_p cap_cmim w=34.5u l=34.5u
-xc_shift_n ef_n base_n cap_cmim w=34.5u l=34.5u
+xc_shift_p base_p ef_p cap_cmim w=34.5u l=34.5u
+xc_shift_n base_n ef_n cap_cmim w=34.5u l=34.5u
 xr_shift_comp base_p base_n vee rppd w=1u l=8.4u b=0
 
 * follower sources
@@ -172,7 +170,5 @@ xq_casc_p out_n cb col_p vee npn13G2 Nx=8
 xq_casc_n out_p cb col_n vee npn13G2 Nx=8
 xr_term_p vcc out_p vee rppd w=24u l=4.35u b=0 ; wide for 17 mA
 xr_term_n vcc out_n vee rppd w=24u l=4.35u b=0 ; wide for 17 mA
-xc_w_out_p out_p vee cparasitic c=15f ; to the output pad, about 150 um
-xc_w_out_n out_n vee cparasitic c=15f ; to the output pad, about 150 um
 
 .ends lenmux_outdrv
