@@ -5,7 +5,7 @@
 .include ../cells/lenmux_bias.spice
 .include ../cells/lenmux_core_bias.spice
 .include ../cells/lenmux_idac.spice
-.include ../cells/lenmux_inbuf.spice
-.include ../cells/lenmux_clkamp.spice
-.include ../cells/lenmux_outdrv.spice
 .include ../build/extracted/lenmux_core.spice
+.include ../build/extracted/lenmux_inbuf.spice
+.include ../build/extracted/lenmux_clkamp.spice
+.include ../build/extracted/lenmux_outdrv.spice

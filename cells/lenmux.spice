@@ -20,24 +20,18 @@ xdcc vcc vee ib_dcc dcc0 dcc1 dcc2 dcc3 dcc4 dcc_p dcc_n lenmux_idac unit=32u
 * wiring between blocks
 xc_w_ck_p ck_p vee cparasitic c=5f ; clock pad to the clock amplifier's termination, about 30 um
 xc_w_ck_n ck_n vee cparasitic c=5f
-xc_w_ckq_p ckq_p vee cparasitic c=5f ; 50 um from the clock amplifier to the core, whose own wiring is extracted
+xc_w_ckq_p ckq_p vee cparasitic c=5f ; clock amplifier to the core, about 50 um
 xc_w_ckq_n ckq_n vee cparasitic c=5f
-xc_w_da_p da_p vee cparasitic c=5f ; 50 um buffer to core
-xc_w_da_n da_n vee cparasitic c=5f
-xc_w_db_p db_p vee cparasitic c=5f
-xc_w_db_n db_n vee cparasitic c=5f
 xc_w_ina_p ina_p vee cparasitic c=15f ; pad to the input buffer's termination, about 150 um
 xc_w_ina_n ina_n vee cparasitic c=15f
 xc_w_inb_p inb_p vee cparasitic c=15f
 xc_w_inb_n inb_n vee cparasitic c=15f
-xc_w_inbuf_da_p da_p vee cparasitic c=10f ; input buffer outputs to the core data bases, about 100 um
-xc_w_inbuf_da_n da_n vee cparasitic c=10f
-xc_w_inbuf_db_p db_p vee cparasitic c=10f
-xc_w_inbuf_db_n db_n vee cparasitic c=10f
-xc_w_core_p core_p vee cparasitic c=5f ; 50 um core to driver
-xc_w_core_n core_n vee cparasitic c=5f
-xc_w_in_p core_p vee cparasitic c=10f ; from the core loads to the driver's followers, about 100 um
-xc_w_in_n core_n vee cparasitic c=10f
+xc_w_da_p da_p vee cparasitic c=15f ; input buffer to the core data bases, about 150 um
+xc_w_da_n da_n vee cparasitic c=15f
+xc_w_db_p db_p vee cparasitic c=15f
+xc_w_db_n db_n vee cparasitic c=15f
+xc_w_core_p core_p vee cparasitic c=15f ; core loads to the driver's followers, about 150 um
+xc_w_core_n core_n vee cparasitic c=15f
 xc_w_out_p out_p vee cparasitic c=15f ; driver to the output pad, about 150 um
 xc_w_out_n out_n vee cparasitic c=15f
 xc_w_ofsa_p ofsa_p vee cparasitic c=5f ; split tails to the offset dacs
