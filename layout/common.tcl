@@ -57,8 +57,10 @@ proc pcell {name device args} {
 
 proc resistor {w l} {
     set cell [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0 guard 0]
-    # poly grown by 0.2 um across the body and by 0.18 um at the heads
-    write_marker $::build/extblock_$cell.gds extblock_$cell [expr {$w + 0.4}] [expr {$l + 1.22}]
+    # poly grown by 0.2 um across the body and by 0.18 um at the heads, the length
+    # rounded up to 10 nm so that both ends stay on the 5 nm grid
+    set length [expr {ceil(($l + 1.22) * 100 - 1e-6) / 100.0}]
+    write_marker $::build/extblock_$cell.gds extblock_$cell [expr {$w + 0.4}] $length
     gds read $::build/extblock_$cell.gds
     return $cell
 }
@@ -75,13 +77,29 @@ proc rect {layers x1 y1 x2 y2} {
     }
 }
 
-# vias from metal LOW up to metal HIGH, with the metals between
+# via stack from metal LOW to metal HIGH; each metal is grown past the cuts, so the
+# maximal deck's endcap rules hold wherever magic's cut grid falls
 proc stack {low high x1 y1 x2 y2} {
-    set layers {}
-    for {set level $low} {$level < $high} {incr level} {
-        lappend layers via$level
+    for {set level $low} {$level <= $high} {incr level} {
+        set margin [expr {$level == 6 ? 0.45 : ($level == 5 && $high == 6 ? 0.12 : 0.07)}]
+        rect m$level [expr {min($x1, $x2) - $margin}] [expr {min($y1, $y2) - $margin}] \
+            [expr {max($x1, $x2) + $margin}] [expr {max($y1, $y2) + $margin}]
     }
-    rect $layers $x1 $y1 $x2 $y2
+    for {set level $low} {$level < $high} {incr level} {
+        rect via$level $x1 $y1 $x2 $y2
+    }
+}
+
+# substrate tap on vee, n-well tap on vcc
+proc ptap {x1 y1 x2 y2} {
+    rect {psd m1} $x1 $y1 $x2 $y2
+    rect psc [expr {min($x1, $x2) + 0.2}] [expr {min($y1, $y2) + 0.2}] [expr {max($x1, $x2) - 0.2}] [expr {max($y1, $y2) - 0.2}]
+}
+
+proc ntap {x1 y1 x2 y2} {
+    rect nwell [expr {min($x1, $x2) - 0.5}] [expr {min($y1, $y2) - 0.5}] [expr {max($x1, $x2) + 0.5}] [expr {max($y1, $y2) + 0.5}]
+    rect {nsd m1} $x1 $y1 $x2 $y2
+    rect nsc [expr {min($x1, $x2) + 0.2}] [expr {min($y1, $y2) + 0.2}] [expr {max($x1, $x2) - 0.2}] [expr {max($y1, $y2) - 0.2}]
 }
 
 proc place {cell x y orient} {

@@ -48,33 +48,8 @@ proc lrect {layers u1 v1 u2 v2} {
     rect $layers {*}[to_parent $u1 $v1] {*}[to_parent $u2 $v2]
 }
 
-# via stack from metal LOW to metal HIGH; each metal is grown past the cuts, so the
-# maximal deck's endcap rules hold wherever magic's cut grid falls
-proc via {low high x1 y1 x2 y2} {
-    for {set level $low} {$level <= $high} {incr level} {
-        set margin [expr {$level == 6 ? 0.45 : ($level == 5 && $high == 6 ? 0.12 : 0.07)}]
-        rect m$level [expr {min($x1, $x2) - $margin}] [expr {min($y1, $y2) - $margin}] \
-            [expr {max($x1, $x2) + $margin}] [expr {max($y1, $y2) + $margin}]
-    }
-    for {set level $low} {$level < $high} {incr level} {
-        rect via$level $x1 $y1 $x2 $y2
-    }
-}
-
 proc lvia {low high u1 v1 u2 v2} {
-    via $low $high {*}[to_parent $u1 $v1] {*}[to_parent $u2 $v2]
-}
-
-# substrate tap on vee, n-well tap on vcc
-proc ptap {x1 y1 x2 y2} {
-    rect {psd m1} $x1 $y1 $x2 $y2
-    rect psc [expr {min($x1, $x2) + 0.2}] [expr {min($y1, $y2) + 0.2}] [expr {max($x1, $x2) - 0.2}] [expr {max($y1, $y2) - 0.2}]
-}
-
-proc ntap {x1 y1 x2 y2} {
-    rect nwell [expr {min($x1, $x2) - 0.5}] [expr {min($y1, $y2) - 0.5}] [expr {max($x1, $x2) + 0.5}] [expr {max($y1, $y2) + 0.5}]
-    rect {nsd m1} $x1 $y1 $x2 $y2
-    rect nsc [expr {min($x1, $x2) + 0.2}] [expr {min($y1, $y2) + 0.2}] [expr {max($x1, $x2) - 0.2}] [expr {max($y1, $y2) - 0.2}]
+    stack $low $high {*}[to_parent $u1 $v1] {*}[to_parent $u2 $v2]
 }
 
 # mos fingers strapped in the cell's own frame, u across the fingers and v along them.
@@ -118,7 +93,7 @@ proc hrect {layers x1 d1 x2 d2} {
 }
 
 proc hvia {low high x1 d1 x2 d2} {
-    via $low $high $x1 [expr {$::side * $d1}] $x2 [expr {$::side * $d2}]
+    stack $low $high $x1 [expr {$::side * $d1}] $x2 [expr {$::side * $d2}]
 }
 
 # a box across a band given as {d1 d2}
@@ -199,7 +174,7 @@ set track [dict create ref3 {2.75 3.25} ref2 {1.65 2.15} ref1 {0.55 1.05} \
 
 proc track_via {name x1 x2} {
     lassign [dict get $::track $name] y1 y2
-    via 4 5 $x1 $y1 $x2 $y2
+    stack 4 5 $x1 $y1 $x2 $y2
 }
 
 # columns
@@ -259,7 +234,7 @@ proc tail {k X} {
     # collectors meet on a plate across the axis that runs on to the cascode's source bus
     rect m1 [expr {$X + 2.425}] -2.77 [expr {$X + 34.2}] 2.77
     rect m2 [expr {$X + 2.425}] -2.3 [expr {$X + 34.2}] 2.3
-    via 1 2 [expr {$X + 3.0}] -2.2 [expr {$X + 31.5}] 2.2
+    stack 1 2 [expr {$X + 3.0}] -2.2 [expr {$X + 31.5}] 2.2
     net_label tail${k}_c m2 [expr {$X + 32.5}] -0.5 [expr {$X + 33.5}] 0.5
 
     mos nmos_w120_ng12 [expr {$X + 45.5}] -5.13 270 12 0.83 10 0.45 2.0 5
@@ -555,20 +530,20 @@ foreach x {4.68 10.38 16.08} {
 }
 rect m1 1.2 39.0 2.0 51.89
 rect m2 0 38.9 3.0 40.4
-via 1 2 1.25 39.05 1.95 40.25
+stack 1 2 1.25 39.05 1.95 40.25
 pin ib m2 0 38.9 1 40.4
 rect m1 1.2 51.45 20.44 51.85
 rect {m2 m3} 2.4 52.3 20.88 53.99
 rect nwell 1.88 40.38 21.4 56.7
 ntap 2.5 55.0 20.5 56.2
-via 1 5 12.0 55.2 20.0 56.0
-via 3 5 11.0 52.5 20.5 53.8
+stack 1 5 12.0 55.2 20.0 56.0
+stack 3 5 11.0 52.5 20.5 53.8
 foreach name {ref1 ref2 ref3} x {6.5 12.2 17.9} d {35.3 36.3 37.3} {
-    via 2 4 $x 39.1 [expr {$x + 1.0}] 40.2
+    stack 2 4 $x 39.1 [expr {$x + 1.0}] 40.2
     rect m4 $x [expr {$d - 0.3}] [expr {$x + 1.0}] 40.2
     lassign [lane $name] l1 l2
     rect m4 $x [expr {$d - 0.35}] [expr {$l2 + 0.07}] [expr {$d + 0.35}]
-    via 3 4 $l1 [expr {$d - 0.25}] $l2 [expr {$d + 0.25}]
+    stack 3 4 $l1 [expr {$d - 0.25}] $l2 [expr {$d + 0.25}]
     net_label $name m4 $x [expr {$d - 0.3}] [expr {$x + 1.0}] [expr {$d + 0.3}]
 }
 
@@ -576,12 +551,12 @@ foreach name {ref1 ref2 ref3} x {6.5 12.2 17.9} d {35.3 36.3 37.3} {
 set x [expr {$stage1 + 23.1}]
 place $c_start $x 44.1 0
 rect m5 [expr {$x - 3.1}] 38.9 [expr {$x - 1.1}] 41.0
-via 1 5 [expr {$x - 2.9}] 39.1 [expr {$x - 1.3}] 39.9
-via 5 6 [expr {$x - 5.7}] 44.6 [expr {$x - 4.9}] 45.4
-via 4 5 [expr {$x - 5.7}] 44.75 [expr {$x - 4.9}] 45.25
+stack 1 5 [expr {$x - 2.9}] 39.1 [expr {$x - 1.3}] 39.9
+stack 5 6 [expr {$x - 5.7}] 44.6 [expr {$x - 4.9}] 45.4
+stack 4 5 [expr {$x - 5.7}] 44.75 [expr {$x - 4.9}] 45.25
 rect m6 [expr {$x - 6.15}] 44.15 [expr {$x - 2.3}] 45.85
 rect m4 1.2 44.7 [expr {$x - 4.9}] 45.3
-via 1 4 1.25 44.75 1.95 45.25
+stack 1 4 1.25 44.75 1.95 45.25
 net_label ib m4 3.0 44.7 4.0 45.3
 
 # level string below the axis: four resistors side by side, inner ends level at d 40.3
@@ -593,14 +568,14 @@ foreach key {base pin gate trim} x {29.0 26.8 24.6 22.4} length {2.06 3.62 8.64 
 }
 hrect m1 26.32 40.0 29.48 40.59
 lane_tap casc_base 26.5 40.0 40.5
-via 2 5 28.6 -42.86 29.4 -43.12
+stack 2 5 28.6 -42.86 29.4 -43.12
 hrect m1 25.45 44.4 25.95 49.71
 hrect m1 25.45 44.4 26.4 44.69
 hrect m1 25.0 49.42 25.95 49.71
 lane_tap pin_bias 26.5 44.4 44.7
 hrect m1 21.92 40.0 25.08 40.59
 hrect m1 22.0 38.5 23.0 40.59
-via 1 2 22.1 -38.55 22.9 -38.95
+stack 1 2 22.1 -38.55 22.9 -38.95
 lane_tap casc_gate 17.2 38.5 39.0
 hrect m2 18.4 49.3 22.9 50.8
 lane_tap trim_gate 22.0 50.3 50.8
@@ -608,17 +583,17 @@ lane_tap trim_gate 22.0 50.3 50.8
 # string cascode and transistor, its emitter resistor led out to the vee rail
 mos nmos_w5_ng1 18.5 -42.0 v 1 0.83 5 0.45 1.5 1
 hrect m1 17.2 38.5 17.8 47.7
-via 1 2 17.25 -38.55 17.75 -38.95
+stack 1 2 17.25 -38.55 17.75 -38.95
 hrect m2 12.0 39.9 19.73 41.4
 hlabel string_c m2 14.5 39.9 15.5 41.4
 hbt npn13G2 13.0 44.5 in
 hrect m1 12.075 39.9 13.925 43.48
-via 1 2 12.15 -40.0 13.85 -41.3
+stack 1 2 12.15 -40.0 13.85 -41.3
 hrect m1 12.3 45.52 13.7 46.27
-via 1 4 12.4 -45.8 13.6 -46.2
+stack 1 4 12.4 -45.8 13.6 -46.2
 hrect m4 12.4 45.7 37.75 46.3
 lassign [lane ref1] l1 l2
-via 3 4 $l1 -45.75 $l2 -46.25
+stack 3 4 $l1 -45.75 $l2 -46.25
 resistor_at $r_string 7.5 -44.5 0
 hrect m2 7.1 43.5 12.5 44.0
 hlabel string_e m2 9.0 43.5 10.0 44.0
@@ -661,7 +636,7 @@ dict for {name span} $track {
     set X [dict get $column_x [dict get $reach $name]]
     set end [dict get [dict create ref1 3.0 ref2 3.0 ref3 3.0 casc_gate 36.0 casc_base 40.0] $name]
     rect m4 $x1 $y1 [expr {$X + $end}] $y2
-    via 3 4 $x1 [expr {$y1 + 0.05}] $x2 [expr {$y2 - 0.05}]
+    stack 3 4 $x1 [expr {$y1 + 0.05}] $x2 [expr {$y2 - 0.05}]
 }
 
 gds write $build/lenmux_clkamp.gds

@@ -25,35 +25,8 @@ set c_tap [capacitor 10 10]
 set c_start [capacitor 4 4]
 set c_kick [capacitor 2 2]
 
-# extblock markers for the 0.885 um resistors
-# The shared marker is l + 1.22 um long. For l = 0.885 um that is off the 5 nm grid, and
-# it covers the heads' poly by 0.178 um where the kit asks for 0.18 um. These resistors
-# get a marker 2.11 um long instead.
-foreach {cell width} [list $r_term 6.4 $r_col 8.4] {
-    write_marker $build/extblock_${cell}_grid.gds extblock_${cell}_grid $width 2.11
-    gds read $build/extblock_${cell}_grid.gds
-}
-
-proc short_resistor_at {cell x y} {
-    place $cell $x $y 0
-    place extblock_${cell}_grid $x $y 0
-}
-
 load lenmux_inbuf
 box values 0 0 0 0
-
-# taps; m1 over the diffusion, contacts inset
-proc ptap {x1 y1 x2 y2} {
-    rect m1 $x1 $y1 $x2 $y2
-    rect psd [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-    rect psc [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
-}
-
-proc ntap {x1 y1 x2 y2} {
-    rect m1 $x1 $y1 $x2 $y2
-    rect nsd [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-    rect nsc [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
-}
 
 # MOS PCell straps
 # metal1 widened over every source and drain strip, metal2 on top, via1 between; returns
@@ -140,7 +113,7 @@ ptap -37.5 -8.4 $row_end -7.2
 # collectors. The n one reaches its bus over the p bus on metal3.
 set col_y 12.5
 foreach {p x} {p -4.5 n 4.5} {
-    short_resistor_at $r_col $x $col_y
+    resistor_at $r_col $x $col_y 0
     if {$p eq "p"} {
         rect m2 [expr {$x - 3.93}] [high col_p] [expr {$x + 3.93}] 12.0
     } else {
@@ -162,8 +135,8 @@ rect m6 $spine_left -69.9 $spine_right 19.0
 # each resistor has its input head on its own input bus; the centre-tap heads meet on
 # metal3 and go up to the bottom plate of the centre-tap capacitor
 set term_x -41.0
-short_resistor_at $r_term $term_x -3.72
-short_resistor_at $r_term $term_x -6.68
+resistor_at $r_term $term_x -3.72 0
+resistor_at $r_term $term_x -6.68 0
 rect m2 [expr {$term_x - 2.93}] -3.2225 [expr {$term_x + 2.93}] -2.4
 rect m2 [expr {$term_x - 2.93}] -8.0 [expr {$term_x + 2.93}] -7.1775
 rect m3 -43.8 -8.0 -42.8 -2.4
@@ -365,7 +338,8 @@ set mirror_x0 67.3
 place pmos_w20_ng2 $diode_x0 $pmos_y 0
 place pmos_w40_ng4 $mirror_x0 $pmos_y 0
 rect nwell 62.0 -84.0 74.2 -69.9
-ntap 62.4 -71.8 73.8 -70.2
+ntap 62.6 -71.6 73.6 -70.4
+rect {m1 m2} 62.4 -71.8 73.8 -70.2
 rect m2 62.4 -71.8 73.8 -68.2
 rect via1 62.6 -71.6 73.6 -70.4
 set diode [strips $diode_x0 $pmos_y 2 1.38 10.0]

@@ -40,30 +40,6 @@ box values 0 0 0 0
 
 # drawing helpers
 
-# metals LOW to HIGH over a box, each grown to enclose the vias, and the vias between
-proc tower {low high x1 y1 x2 y2} {
-    lassign [list [expr {min($x1, $x2)}] [expr {max($x1, $x2)}]] x1 x2
-    lassign [list [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]] y1 y2
-    for {set level $low} {$level <= $high} {incr level} {
-        set grow [expr {$level == 6 ? 0.42 : 0.05}]
-        rect m$level [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
-    }
-    for {set level $low} {$level < $high} {incr level} {
-        rect via$level $x1 $y1 $x2 $y2
-    }
-}
-
-# substrate tap on vee and n-well tap on vcc, metal1 over the contacts
-proc ptap {x1 y1 x2 y2} {
-    rect {m1 psd} $x1 $y1 $x2 $y2
-    rect psc [expr {min($x1, $x2) + 0.2}] [expr {min($y1, $y2) + 0.2}] [expr {max($x1, $x2) - 0.2}] [expr {max($y1, $y2) - 0.2}]
-}
-
-proc ntap {x1 y1 x2 y2} {
-    rect {m1 nsd} $x1 $y1 $x2 $y2
-    rect nsc [expr {min($x1, $x2) + 0.15}] [expr {min($y1, $y2) + 0.15}] [expr {max($x1, $x2) - 0.15}] [expr {max($y1, $y2) - 0.15}]
-}
-
 # the side sections are drawn in outward distance u from the axis; side -1 is the
 # p side on the left, +1 the n side on the right
 set side -1
@@ -72,8 +48,8 @@ proc srect {layers u1 y1 u2 y2} {
     rect $layers [expr {$::side * $u1}] $y1 [expr {$::side * $u2}] $y2
 }
 
-proc stower {low high u1 y1 u2 y2} {
-    tower $low $high [expr {$::side * $u1}] $y1 [expr {$::side * $u2}] $y2
+proc sstack {low high u1 y1 u2 y2} {
+    stack $low $high [expr {$::side * $u1}] $y1 [expr {$::side * $u2}] $y2
 }
 
 proc sptap {u1 y1 u2 y2} {
@@ -149,14 +125,14 @@ for {set j 0} {$j < 16} {incr j} {
     # collectors up to the bus of their polarity
     rect m1 [expr {$x - $s * 2.9}] 5.01 [expr {$x + $s * 0.925}] 6.4
     rect m1 [expr {$x - $s * 2.9}] -6.4 [expr {$x + $s * 0.925}] -5.01
-    tower 1 3 {*}[lindex $strap_c 0] 5.1 {*}[lindex $strap_c 1] 6.3
-    tower 1 3 {*}[lindex $strap_c 0] -6.3 {*}[lindex $strap_c 1] -5.1
+    stack 1 3 {*}[lindex $strap_c 0] 5.1 {*}[lindex $strap_c 1] 6.3
+    stack 1 3 {*}[lindex $strap_c 0] -6.3 {*}[lindex $strap_c 1] -5.1
     if {$p eq "p"} {
         rect m3 [lindex $strap_c 0] -6.35 [lindex $strap_c 1] [lindex $col_p_bus 1]
         rect via3 [lindex $strap_c 0] [expr {[lindex $col_p_bus 0] + 0.1}] [lindex $strap_c 1] [expr {[lindex $col_p_bus 1] - 0.1}]
     } else {
         rect m3 [lindex $strap_c 0] -6.35 [lindex $strap_c 1] [lindex $col_n_bus 1]
-        tower 3 5 [lindex $strap_c 0] [expr {[lindex $col_n_bus 0] + 0.1}] [lindex $strap_c 1] [expr {[lindex $col_n_bus 1] - 0.1}]
+        stack 3 5 [lindex $strap_c 0] [expr {[lindex $col_n_bus 0] + 0.1}] [lindex $strap_c 1] [expr {[lindex $col_n_bus 1] - 0.1}]
     }
 
     # emitters down to the tail of the column pair
@@ -198,11 +174,11 @@ foreach sign {-1 1} out {out_n out_p} {
 
     # emitter to its collector bus
     if {$sign < 0} {
-        tower 2 4 [expr {$sign * 5.7}] 17.3 [expr {$sign * 20.3}] 18.69
+        stack 2 4 [expr {$sign * 5.7}] 17.3 [expr {$sign * 20.3}] 18.69
         rect m3 $inner [lindex $col_p_bus 0] $outer 18.74
         rect via3 [expr {$sign * 5.7}] [expr {[lindex $col_p_bus 0] + 0.1}] [expr {$sign * 20.3}] [expr {[lindex $col_p_bus 1] - 0.1}]
     } else {
-        tower 2 5 [expr {$sign * 5.7}] 17.3 [expr {$sign * 20.3}] 18.69
+        stack 2 5 [expr {$sign * 5.7}] 17.3 [expr {$sign * 20.3}] 18.69
         rect m5 $inner [lindex $col_n_bus 0] $outer 18.74
     }
 
@@ -219,7 +195,7 @@ foreach sign {-1 1} out {out_n out_p} {
 
     # upper head to the vcc rail
     rect m2 [expr {$centre - 11.93}] 27.23 [expr {$centre + 11.93}] 29.9
-    tower 2 5 [expr {$centre - 11.85}] 27.4 [expr {$centre + 11.85}] 29.8
+    stack 2 5 [expr {$centre - 11.85}] 27.4 [expr {$centre + 11.85}] 29.8
     rect m5 [expr {$centre - 11.9}] 27.35 [expr {$centre + 11.9}] 34.5
     rect via5 [expr {$centre - 11.5}] 33.4 [expr {$centre + 11.5}] 34.4
 
@@ -233,9 +209,9 @@ rect m2 -57.2 [lindex $cb_line 0] 20.45 [lindex $cb_line 1]
 resistor_at $r_deg 0 -10.0 0
 foreach {left right} {-17.7 -9.1 -4.3 4.3 9.1 17.7} {
     rect m2 $left -9.535 $right -6.9
-    tower 2 4 $left -9.45 $right -6.95
+    stack 2 4 $left -9.45 $right -6.95
     rect m2 $left -12.4 $right -10.465
-    tower 2 4 $left -12.3 $right -10.55
+    stack 2 4 $left -12.3 $right -10.55
 }
 foreach p {p n} {
     lassign [set tail_${p}_bus] low high
@@ -252,7 +228,7 @@ for {set t 0} {$t < 8} {incr t} {
     set p [lindex $tail_pattern $t]
     place npn13G2_nx4 [expr {$x - 2.775}] $row_tail 0
     rect m1 [expr {$x - 3.7}] -14.98 [expr {$x + 3.7}] -13.6
-    tower 1 3 [expr {$x - 3.6}] -14.9 [expr {$x + 3.6}] -13.7
+    stack 1 3 [expr {$x - 3.6}] -14.9 [expr {$x + 3.6}] -13.7
     rect m3 [expr {$x - 3.7}] -14.96 [expr {$x + 3.7}] -13.0
 
     resistor_at $r_tail $x $row_tail_resistor 0
@@ -262,7 +238,7 @@ for {set t 0} {$t < 8} {incr t} {
     rect m2 [expr {$x - 3.93}] [lindex $vee_rail 1] [expr {$x + 3.93}] -21.705
 }
 rect m1 -52.9 -17.26 50.65 -17.02
-tower 1 4 -53.3 -17.45 -52.5 -16.83
+stack 1 4 -53.3 -17.45 -52.5 -16.83
 
 # substrate tap under the tail resistors, tied to their vee straps
 ptap -50.9 -24.4 50.9 -23.4
@@ -292,9 +268,9 @@ proc section {p} {
     # metal5 down to the bypass capacitor's bottom plate
     foreach u $columns {
         place npn13G2 [expr {$::side * $u}] 28.5 0
-        stower 2 5 [expr {$u - 0.85}] 27.8 [expr {$u + 0.85}] 29.2
+        sstack 2 5 [expr {$u - 0.85}] 27.8 [expr {$u + 0.85}] 29.2
         srect m1 [expr {$u - 0.925}] 29.51 [expr {$u + 0.925}] 31.2
-        stower 1 5 [expr {$u - 0.85}] 30.0 [expr {$u + 0.85}] 31.1
+        sstack 1 5 [expr {$u - 0.85}] 30.0 [expr {$u + 0.85}] 31.1
         srect m5 [expr {$u - 0.9}] 29.95 [expr {$u + 0.9}] 34.5
         srect via5 [expr {$u - 0.7}] 33.4 [expr {$u + 0.7}] 34.4
     }
@@ -304,7 +280,7 @@ proc section {p} {
     srect m5 62.4 27.75 80.6 29.25
     srect m5 79.0 23.0 80.6 29.25
     srect m1 60.0 27.24 113.35 27.48
-    stower 1 2 112.3 27.0 113.3 27.7
+    sstack 1 2 112.3 27.0 113.3 27.7
     set in [expr {$::side * 112.3}]
     pin in_$p m2 $in 27.0 [expr {$in + $::side * 1.0}] 27.7
 
@@ -312,13 +288,13 @@ proc section {p} {
     # base junction over an island beside the level-shift resistor
     place $c_shift [expr {$::side * 95.75}] 5.85 0
     srect m6 70.1 0.7 79.5 2.85
-    stower 2 5 70.6 1.2 75.6 2.35
+    sstack 2 5 70.6 1.2 75.6 2.35
     srect via5 70.6 1.2 75.6 2.35
 
     # level shift from ef to the base junction
     resistor_at $r_shift [expr {$::side * 69.0}] 4.8 0
     srect m2 61.07 7.155 76.93 8.6
-    stower 2 5 61.2 7.3 76.8 8.5
+    sstack 2 5 61.2 7.3 76.8 8.5
     srect m5 60.9 7.25 78.5 9.8
     slabel ef_$p m5 61.5 8.8 62.5 9.6
     srect m2 60.5 1.1 77.0 2.445
@@ -328,7 +304,7 @@ proc section {p} {
     set gate [mos nmos_w40_ng8 [expr {$::side * 61.5}] -6.0 8 5 0.83 [expr {$::side < 0}] -7.7 1.3 bottom 1.5]
     lassign $gate x1 y1 x2 y2
     srect m1 58.8 $y1 61.0 $y2
-    stower 1 4 58.9 [expr {$y1 + 0.02}] 59.5 [expr {$y2 - 0.02}]
+    sstack 1 4 58.9 [expr {$y1 + 0.02}] 59.5 [expr {$y2 - 0.02}]
 
     # follower sources in one row, each over its own emitter resistor
     set count 0
@@ -344,7 +320,7 @@ proc section {p} {
     }
     srect m2 61.0 -9.8 111.2 -7.6
     srect m1 57.6 -12.56 111.3 -12.32
-    stower 1 4 57.6 -12.8 58.4 -12.1
+    sstack 1 4 57.6 -12.8 58.4 -12.1
 
     # substrate taps: the gap beside the pair, under the followers, over the sources
     # and along the outer edge
@@ -363,7 +339,7 @@ section n
 rect m2 59.5 -2.1 61.0 1.3
 
 # cb riser on the left
-tower 2 4 -57.2 15.65 -56.4 16.15
+stack 2 4 -57.2 15.65 -56.4 16.15
 
 # vee rail across the block, with substrate taps under it
 set block_edge 117.0
@@ -392,7 +368,7 @@ dict for {name bus} $bias_bus {
 }
 proc onto {name x1 x2} {
     lassign [dict get $::bias_bus $name] low high
-    tower 1 3 $x1 [expr {$low + 0.05}] $x2 [expr {$high - 0.05}]
+    stack 1 3 $x1 [expr {$low + 0.05}] $x2 [expr {$high - 0.05}]
 }
 
 # emitter resistors, turned, their outer heads up to the rail
@@ -489,7 +465,7 @@ rect via1 -48.4 -77.8 -29.6 -77.2
 
 # vcc return: metal2 bar under the sources, topmetal1 rail, and risers at both edges
 rect m2 -49.5 -81.0 35.0 -76.2
-tower 2 6 -49.0 -80.8 34.5 -79.6
+stack 2 6 -49.0 -80.8 34.5 -79.6
 rect m6 -$block_edge -86.0 $block_edge -79.0
 foreach sign {-1 1} {
     rect m6 [expr {$sign * 115.0}] -86.0 [expr {$sign * $block_edge}] [lindex $vcc_rail 1]
@@ -497,9 +473,9 @@ foreach sign {-1 1} {
 
 # substrate tap beside the bias nmos, tied to the rail on metal4
 ptap 0.0 -74.5 35.5 -73.5
-tower 1 4 34.7 -74.4 35.3 -73.6
+stack 1 4 34.7 -74.4 35.3 -73.6
 rect m4 34.5 -74.4 35.5 -34.0
-tower 3 4 34.6 -39.5 35.4 -34.5
+stack 3 4 34.6 -39.5 35.4 -34.5
 
 # capacitors: cb, ref_tail and ref to vcc, ib to vee
 place $c_cb -12.0 -68.0 0
@@ -507,7 +483,7 @@ rect m5 -17.6 -80.8 -6.4 -73.6
 rect m6 -14.0 -63.5 -10.0 -58.3
 rect m5 -13.8 -61.8 -10.2 -59.0
 rect via5 -13.4 -61.3 -10.6 -59.3
-tower 3 5 -13.6 -60.55 -10.4 -60.05
+stack 3 5 -13.6 -60.55 -10.4 -60.05
 
 place $c_ref_tail -44.0 -68.0 0
 rect m5 -48.1 -80.8 -39.9 -72.1
@@ -521,15 +497,15 @@ rect m5 -21.6 -80.8 -18.4 -69.6
 rect m6 -21.0 -68.0 -19.0 -55.0
 rect m5 -21.6 -58.6 -18.4 -55.4
 rect via5 -20.6 -58.2 -19.4 -55.8
-tower 3 5 -21.2 -56.95 -18.8 -56.45
+stack 3 5 -21.2 -56.95 -18.8 -56.45
 
 place $c_start -44.0 -45.0 0
 rect m5 -47.85 -41.15 -40.15 -34.0
-tower 3 5 -47.5 -39.5 -40.5 -34.5
+stack 3 5 -47.5 -39.5 -40.5 -34.5
 rect m6 -46.0 -62.5 -42.0 -47.5
 rect m5 -46.0 -62.6 -42.0 -60.4
 rect via5 -45.6 -62.2 -42.4 -60.8
-tower 3 5 -45.8 -61.75 -42.2 -61.25
+stack 3 5 -45.8 -61.75 -42.2 -61.25
 
 # risers from the gaps: ref and gcas on both sides, cb and ref_tail on the left
 foreach sign {-1 1} {
