@@ -37,7 +37,7 @@ proc bench::ngspice {folder deck} {
     set text [read $channel]
     close $channel
     foreach line [split $text \n] {
-        if {[regexp -nocase {error|timestep too small|singular matrix|aborted} $line]} {
+        if {[trim::failure $line]} {
             error "model: ngspice failed in $deck: $line"
         }
     }

@@ -83,9 +83,18 @@ rload out_p out_n 100
 cload_p out_p 0 30f
 cload_n out_n 0 30f
 .option method=gear
+.options klu
 .save v(out_p) v(out_n) v(vcc)
 .end}]
     close $channel
+}
+
+# An ngspice line that means a failed simulation. klu warns of a singular matrix
+# on the first newton pass of every operating point and then converges, while a
+# point that fails still prints an error.
+proc trim::failure {line} {
+    expr {[regexp -nocase {error|timestep too small|singular matrix|aborted} $line]
+        && ![regexp {^Warning: singular matrix} $line]}
 }
 
 proc trim::start {deck} {
@@ -110,7 +119,7 @@ proc trim::send {pipe command} {
         if {[string match "*trim_marker_$marker*" $line] && ![string match "*echo*" $line]} {
             break
         }
-        if {[regexp -nocase {error|timestep too small|singular matrix} $line]} {
+        if {[trim::failure $line]} {
             error "trim: ngspice failed on '$command': $line"
         }
         lappend lines $line
@@ -414,12 +423,13 @@ proc trim::standalone {mode cornerName temp seed} {
     set netlist [file join $directory cells.spice]
     set channel [open $netlist w]
     foreach path [lsort [glob -directory [file join $root cells] lenmux_*.spice]] {
-        # the drawn core as extracted, as signoff simulates it
-        if {[file tail $path] eq "lenmux_core.spice"} {
-            set path [file join $root build extracted lenmux_core.spice]
+        # each drawn block as extracted, as signoff simulates it
+        set cell [file rootname [file tail $path]]
+        if {[file exists [file join $root layout $cell.tcl]]} {
+            set path [file join $root build extracted $cell.spice]
             if {![file readable $path]} {
                 close $channel
-                error "trim: no extracted core at $path (make extract)"
+                error "trim: no extracted $cell at $path (make extract)"
             }
         }
         set cell [open $path r]
