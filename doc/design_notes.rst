@@ -473,6 +473,191 @@ Stretch RLM at 64 GBd missed at slow_hot
    the stretch row gates nothing, and the row stays listed in
    signoff/pending with its figure of 0.965.
 
+Drawn signal and clock paths
+----------------------------
+
+The output driver, the input buffer and the clock amplifier are drawn by
+layout/lenmux_outdrv.tcl, layout/lenmux_inbuf.tcl and
+layout/lenmux_clkamp.tcl on the procedures of layout/common.tcl (kit cells,
+PCells, resistors with their EXTBlock marker, capacitors, via stacks, taps,
+pins and net labels). Every figure below is at tt, from one ``signoff sim``
+run of the named bench on the stated revision, unless it says otherwise.
+
+Layout builds that lost each other's PCell files
+   A .ci/run of revision bf52462 ended SIGNOFF FAIL because the core-load
+   fault's build (``make -B layout all``) stopped on FileNotFoundError for
+   rfnmosHV_code_pre.py. The kit's PCell library writes each preprocessed
+   module under a fixed name in the temporary folder and removes it after
+   loading, and the other fault's build, run beside it by signoff, loaded
+   the library at the same moment. layout/pcell.py now gives each PCell run
+   a temporary folder of its own and writes its GDS under a scratch name
+   that it moves into place whole, and the EXTBlock markers are written the
+   same way. Ten builds of all four layouts, two at a time in two clean
+   clones, passed (records/layout_builds.txt).
+
+Input buffer
+   The followers and their sources are each a row of eight Nx=2 PCells in
+   the order p n n p p n n p, the two 43 um bypass capacitors lie below the
+   followers with their bottom plate on ef_p and ef_n, and the termination
+   and its centre-tap capacitor sit beside the input pins. The first cut
+   read 61.2 GHz against 69.3 GHz with the buffer's schematic (ac bench,
+   core extracted). ef_p and ef_n carried 63 fF each, 13.8 fF of it
+   between the two, which counts twice in the differential load. With
+   narrower ef buses 1.8 um apart and the bottom plates reached through
+   fingers instead of full-width extensions, the coupling is 4.6 fF and
+   the bench reads 63.2 GHz (branch h-inbuf, e4b977f). About 19 fF a side
+   is the Metal5 bottom plate's own capacitance to the substrate, which the
+   kit's MIM model leaves out. Removing the remaining wiring capacitance
+   of chosen nets in hand-run decks gave +4.6 GHz for ef, +2.3 GHz for out
+   (28 fF each), +0.7 and +0.5 GHz for src and col, and +0.3 GHz for in.
+   DRC first failed on via enclosure at the centre-tap stack (M3.c1, M4.c1,
+   V3.c1, V4.c1), on a Metal1 joint of the gate diode 0.01 um from its
+   source strip (M1.a, which would have shorted gcas to gcas_m) and on a
+   0.1 um Metal3 gap (M3.b). The source emitters first had two via2 cuts
+   each at their resistors, 0.8 mA against 1.02 mA, which DRC does not
+   check; they now have seven.
+
+Output driver
+   The pair is two rows of sixteen one-emitter instances whose columns run
+   n n p p p p n n, mirrored about the axis, so both centroids lie on the
+   axis. Each Nx=4 tail lies under the two pair columns of its own
+   polarity, so its 4.25 mA comes straight from the emitters above it. The
+   Nx=8 cascodes are mirrored about the axis, each termination sits above
+   its cascode's collector, and the followers, the bypass capacitors
+   (bottom plate on ef), the level shifts and the follower sources form a
+   side section for each polarity. With the driver extracted the ac bench
+   reads 55.2 GHz against 69.3 GHz on its schematic (branch h-outdrv,
+   bdf1ec0; 53.4 GHz on the first cut). Hand-run decks with chosen nets'
+   wiring capacitance removed gave:
+
+   ================= ============= =======================
+   Nets              Wiring        Bandwidth without it
+   ================= ============= =======================
+   base_p, base_n    45.5, 46.3 fF +5.1 GHz
+   ef_p, ef_n        38.2 fF       +4.4 GHz
+   in_p, in_n        5.9 fF        +2.2 GHz
+   out_p, out_n      12.3, 12.1 fF +1.5 GHz
+   col_p, col_n      72, 69 fF     +1.4 GHz
+   src_p, src_n      18.9 fF       +0.7 GHz
+   tail_p, tail_n    91, 89 fF     -0.4 GHz
+   all of it                       69.9 GHz
+   ================= ============= =======================
+
+   From the first cut, the ef plate reaches the followers through narrow
+   fingers (ef 42 to 38 fF), the base buses are 0.4 um wide and 3.2 um
+   apart instead of 0.8 and 1 um (base 56 to 45.5 fF), and the Metal2 over
+   each stripe of the follower-source NMOS stops 1.5 um short of its far
+   end (base to src 8.3 to 5.1 fF). The base buses are about 110 um long
+   because sixteen pair instances a side set them, and the bypass bottom
+   plate on ef is 1,274 um2 of Metal5, so most of this is built into the
+   plan. DRC first failed on a pin drawn past its plate (Pin.f_M2), on a
+   termination's EXTBlock 0.035 um from the cascode's pSD (EXTB.c, pSD.b),
+   on a tap strip 0.29 um from the source HBTs' pSD (pSD.b) and on a gate
+   bar that touched the 10.17 um PMOS's active corner (Cnt.f, Gat.d).
+
+Clock amplifier
+   A bias column at the left holds the terminations, the duty-trim
+   cascodes (mirrored about the axis), the PMOS mirror and the level
+   string under the four large capacitors, and the three stages follow from
+   left to right. Each stage mirrors about the axis, and each half keeps
+   one signal chain, so no p and n wires cross. In the extracted netlist
+   every stage's p and n nets agree within 0.01 fF, and only in (0.11 fF),
+   the trim nodes (0.85 fF, from the two hold resistors' lengths) and dcc
+   (0.27 fF) differ. The follower outputs carry the most: ef1 and ef2 about
+   41 fF and out 62.9 fF a side, of which about 20 and 40.6 fF is coupling
+   to the follower sources' cascode through their interleaved finger
+   straps. With the clock amplifier extracted (core extracted, the rest
+   schematic) the pam4 bench read RLM 0.9901 and no symbol error (branch
+   h-clkamp, 7db3de6), against 0.9894 with its schematic. DRC first failed
+   on the tap strip and the reference and hold resistors 0.07 to 0.3 um
+   from the HBTs' pSD (pSD.b, EXTB.c), on a lane drawn with its corners in
+   the wrong order (a 30 um Metal3 plate, Slt.c.M3, shorting every lane),
+   on gate bars running over a neighbour's fingers (M1.b), on via pads
+   0.02 um past a lane's end (M3.a, M3.b) and on a via1 landed on an rppd
+   head's own vias (V1.b). LVS first shorted ctap to casc_base, because
+   the upper capacitor pads were drawn while the half's side was still
+   that of the lower half.
+
+Shared procedures
+   The three scripts first carried their own taps and via stacks. They now
+   share ptap, ntap and stack from layout/common.tcl, where stack grows
+   each metal past the cuts (0.07 um, 0.12 um of Metal5 under TopVia1 and
+   0.45 um of TopMetal1), because the maximal deck's endcap rule V1.c1
+   fails for some via boxes when the metal is exactly the cut box. With the
+   shared ntap the buffer's n-well tap grew to the edge of its Metal1 and
+   came 0.27 um short of the PMOS thick oxide (TGO.b); its diffusion is
+   drawn 0.2 um inside the Metal1 again. The EXTBlock marker, the
+   resistor's length plus 1.22 um, is now rounded up to 10 nm: for the
+   buffer's 0.885 um resistors it was off the 5 nm grid (16 off-grid
+   errors) and covered the heads' poly by 0.178 um against Rppd.d's
+   0.18 um. The MOS strapping stays in each script, because each block
+   straps its PCells to its own buses.
+
+Current density
+   Each DC path is sized for the kit's maximum current densities (SG13G2
+   process specification, section 2.15, for 11 years at 105 C, which
+   covers 85 C): Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1
+   15 mA/um, 0.4 mA a via from Via1 to Via4, 1.4 mA a TopVia1 and 1.2 mA/um
+   of rppd width. The widest paths:
+
+   ======================================== =========== ==========================
+   Path                                     Current     Drawn
+   ======================================== =========== ==========================
+   driver vcc rail                          34 mA       TopMetal1 6 um
+   driver termination feed                  17 mA       27 TopVia1, rppd 24 um
+   driver output plate                      17 mA       Metal2 23.9 um
+   driver cascode collector                 17 mA       about 90 Via1
+   driver cascode emitter plates            17 mA       Metal3, Metal5 14.8 um
+   driver collector buses                   8.5 mA      Metal4, Metal5 5 um
+   driver tail strips to vee                4.25 mA     Metal2 7.9 um, rppd 8 um
+   driver vee rail (each half)              22 mA       Metal1 to Metal3 7 um
+   driver ef bar                            4 mA        Metal5 2.55 um
+   buffer vcc bus                           9 mA        TopMetal1 6 um
+   buffer vee bus                           8.8 mA      Metal1 and Metal2 5 um
+   buffer collector resistor stacks         4.1 mA      70 vias, 24 TopVia1
+   buffer src buses                         3.1 mA      Metal2 1.8 um
+   clock amplifier vcc (each half)          22 mA       TopMetal1 4 um
+   clock amplifier tail strip and riser     6 mA        Metal3 3.4 and 3.5 um
+   clock amplifier cascode to load          6 mA        Metal1 7.2 um
+   clock amplifier stage 3 source bus       6 mA        Metal2 and Metal3 1.5 um
+   ======================================== =========== ==========================
+
+   The stage 3 source bus of the clock amplifier sits at the limit. The
+   kit cells' own bars are as the kit draws them. The kit's latch-up rule
+   never flags an HBT, because the npn13G2 cell lies wholly in pSD, so the
+   substrate taps keep the 20 um of LU.a and LU.b by construction.
+
+Bandwidth with the whole signal path drawn
+   With all four blocks extracted the ac bench reads 37.4 GHz at slow_hot
+   against 48.5 GHz with the core alone (``signoff sim signoff/lenmux.toml
+   ac --corner slow_hot`` on revision 4729d74), so the specification's
+   32 GHz holds and the 45 GHz stretch row is missed there. The stretch
+   rows are measured and not tuned for, and the miss is listed in
+   signoff/pending.
+
+Simulation time with the drawn blocks
+   With all four blocks extracted the dc bench took 4.8 minutes at tt
+   against 2.0 minutes with every block's schematic, and the pam4 bench
+   10.5 minutes against 3.5 with the core alone drawn (revision 4729d74).
+   The three new blocks bring about 1,600 wiring capacitors into the macro,
+   about 1,200 of them between two signal nets, and they fill in the
+   sparse solver's factors. In the delay run of the pam4 bench the factor
+   time grew from 2.8 s with the schematics to 28.3 s for the same 539 time
+   points, and in an operating point and dc sweep of the dc bench from 6.5
+   to 52 s, where merging the PCells' MOS fingers into one device each
+   changed nothing (85 s either way). With ``.options klu`` the delay run
+   factored in 1.6 s, the whole pam4 bench took 3.3 minutes and gave the
+   same figures to the printed digit (RLM 0.9857, levels -318.60, -104.65,
+   113.68 and 327.51 mV, power 408.767 mW), and a trim at tt and seed 1
+   took 3.7 minutes instead of 8.0 with the same codes and residuals. KLU
+   is set in the pam4, ef and model decks and in the trim. It warns of a
+   singular matrix on the first Newton pass of every operating point and
+   then converges, so the trim and the model bench no longer take that
+   warning for a failure, while an error, a timestep too small or any
+   other singular-matrix line still fails the run. The dc and ac benches
+   keep the default solver: KLU's operating points needed three times the
+   iterations there, and the dc sweep gained only 15 %.
+
 Trim
 ----
 
@@ -492,11 +677,15 @@ Trim CPU time
    at slow_hot, seed 3, and the duty error moved by at most 0.01 % of the
    period.
 
-KLU not used in the trim
-   KLU made an operating point of the macro about 40 % faster and a
-   transient about 16 % faster, but it prints a singular-matrix warning on
-   the first Newton pass of every operating point, which the trim takes for
-   a failed simulation. The trim keeps the default solver.
+KLU in the trim
+   With the core alone drawn, KLU made an operating point of the macro
+   about 40 % faster and a transient about 16 % faster, but it prints a
+   singular-matrix warning on the first Newton pass of every operating
+   point, which the trim then took for a failed simulation, so the trim
+   kept the default solver. With every block drawn the trim takes half the
+   time with KLU, and the trim passes that one warning (section "Drawn
+   signal and clock paths", entry "Simulation time with the drawn
+   blocks").
 
 Offset DAC
 ----------

@@ -7,7 +7,11 @@ by hand from the kit's model cards, and nothing was simulated in the review.
 Each finding below was folded into the plan and is now covered by the test or
 run in its last column. A second review of the plan added cases S1 to S3,
 a review of the drawn core and the model added D1 to D5, and a review of
-the built macro at revision cbbb6bf added C1 to C6.
+the built macro at revision cbbb6bf added C1 to C6. A third review, of the
+drawn signal and clock paths, the held trim, the model and the release,
+added L1 to L8. P1 to P3 are repairs found in use of revision bf52462, and
+E1 to E3 are layout results of the drawn blocks that moved a row or the
+check's time.
 
 .. list-table::
    :header-rows: 1
@@ -230,3 +234,127 @@ the built macro at revision cbbb6bf added C1 to C6.
      - The pam4 benches print it. The quads and the data collectors are
        drawn mirrored about the core's axis.
      - ``pam4.glitch_mv`` at every corner.
+   * - L1
+     - serious
+     - The output-driver fault patched only the schematic, so once the driver
+       was drawn the dc bench would simulate the unpatched layout and the
+       fault would not fail linearity.
+     - The patch changes layout/lenmux_outdrv.tcl (the length of xr_cb,
+       which stands in one place) with the schematic, and its build redraws
+       every layout.
+     - ``signoff run signoff/lenmux.toml``: the faults item, fault
+       outdrv_cascode_base on spec:linearity.
+   * - L2
+     - serious
+     - A block's own configuration supplies only that block, and the pam4
+       decks included only the top netlist, so ngspice would stop on an
+       unknown subcircuit; with schematics included, the other drawn blocks
+       would come in without wiring.
+     - benches/cells.inc includes every leaf cell, the drawn blocks as
+       their extracted netlists; the ac and pam4 decks include it. signoff
+       replaces the blocks that it supplies.
+     - ``signoff run`` of signoff/outdrv.toml, signoff/inbuf.toml and
+       signoff/clkamp.toml.
+   * - L3
+     - serious
+     - All offset-DAC bits at the LSB's emitter density would put 31
+       collectors a side on each split tail and move the degeneration zero
+       from about 31 to about 15 GHz.
+     - Not built yet: the drift repair belongs to the work on the held
+       trim, which keeps at most six collectors a side.
+     - Pending: ``make drift`` and the ac, pam4 and power-up figures with
+       the new DAC (row drift in signoff/pending).
+   * - L4
+     - serious
+     - A project row missed after three attempts leaves the verdict OPEN,
+       and a release run fails it unless it carries out_of_reach with three
+       attempt files of different content.
+     - Not built yet: attempt files under records/attempts/ and
+       records/release.txt belong to the release work.
+     - Pending: the release run.
+   * - L5
+     - serious
+     - ``make check`` ran the configurations one after another and stopped
+       at the first failure, so three more configurations would bring CI
+       past its 30-minute aim and hide every later verdict.
+     - ``make check`` runs the macro's configuration on seven cores beside
+       the four block configurations, which run one after another on the
+       eighth; every configuration is judged and the worst exit status is
+       returned.
+     - .ci/run: every configuration's verdict; its wall time in the design
+       notes.
+   * - L6
+     - moderate
+     - A core output pole after the selector only lags, the opposite of the
+       overshoot that the transistors show after a switch, and no block run
+       steps the inactive input near a switch.
+     - Not built yet: the block run with the inactive input stepping at the
+       window's centre belongs to the work on the model's levels and eye.
+     - Pending: rows model_levels and model_eye.
+   * - L7
+     - moderate
+     - The bypass capacitors' bottom plate lies on the follower side, but
+       the schematics gave the follower node first, which LVS takes for the
+       top plate.
+     - The four level-shift bypass capacitors give the follower node second
+       (xc_shift_p base_p ef_p, xc_shift_p out_p ef_p).
+     - LVS of signoff/outdrv.toml and signoff/inbuf.toml.
+   * - L8
+     - moderate
+     - The extraction leaves interchangeable emitter nets unnamed, so every
+       Vce probe on the follower sources and split tails would fail.
+     - Every such strap carries a label with its schematic name.
+     - The dc, ef and pam4 benches with all four blocks drawn, every Vce
+       probe read.
+   * - P1
+     - serious
+     - Two layout builds at once (two fault builds that signoff runs side by
+       side) lost the PCell library's temporary file and stopped the check
+       at revision bf52462, 1 time in 10.
+     - layout/pcell.py runs every PCell in a temporary folder of its own
+       and moves its GDS into place whole.
+     - records/layout_builds.txt: 10 builds of the four layouts, two at a
+       time in two clean clones, all passed.
+   * - P2
+     - moderate
+     - ``make check`` stopped at the first configuration that failed, so
+       CI printed no verdict for the rest.
+     - As L5.
+     - .ci/run prints every configuration's verdict.
+   * - P3
+     - minor
+     - ``make typ`` printed one line of Vce and base-collector figures cut
+       at "and 46 more", with neither the levels nor the RLM.
+     - ``make typ`` reads the pam4 run's own logs and prints the four
+       levels, the RLM, the symbol errors, the inner eye and the power.
+     - tests/typ.test; ``make typ``.
+   * - E1
+     - moderate
+     - The first drawn input buffer put 13.8 fF between ef_p and ef_n, which
+       counts twice in the differential load: 61.2 GHz at tt against
+       69.3 GHz on its schematic.
+     - Narrower ef buses 1.8 um apart and bottom plates reached through
+       fingers: 4.6 fF between them, 63.2 GHz.
+     - ``ac.bw_ghz`` at every corner in signoff/inbuf.toml and
+       signoff/lenmux.toml.
+   * - E2
+     - moderate
+     - The drawn output driver's base buses (about 46 fF) and the bypass
+       bottom plates on ef (38 fF) cost 14 GHz at tt (55.2 against
+       69.3 GHz), and with all four blocks drawn the bandwidth at slow_hot
+       is 37.4 GHz, below the 45 GHz stretch row.
+     - Base buses narrowed and set apart, ef reached through fingers; the
+       rest is set by sixteen pair instances a side and the bypass area.
+       The locked 32 GHz row holds; the stretch miss is listed.
+     - ``ac.bw_ghz`` at every corner in signoff/outdrv.toml and
+       signoff/lenmux.toml.
+   * - E3
+     - serious
+     - The drawn blocks' coupling capacitors made the sparse solver's
+       factors ten times slower, so the pam4 bench took 10.5 instead of 3.5
+       minutes at tt and the check would run far past its aim.
+     - KLU in the pam4, ef and model decks and in the trim, with the same
+       figures; its singular-matrix warning on an operating point's first
+       Newton pass no longer counts as a failure.
+     - tests/trim.test (failure-1 to failure-3); .ci/run wall time in the
+       design notes.

@@ -5,16 +5,16 @@ lenmux is a 2:1 analog multiplexer hard macro in IHP SG13G2 for the electrical t
 The selector is a linearized Gilbert selector: one emitter-degenerated Gilbert cell per input, outputs in parallel into cascodes and rppd loads, and the inactive cell's current steered to a replica dummy path. Such a selector's four-high stack normally runs from two negative rails. lenmux fits it onto one 3.3 V rail by a level plan in which every level is referred to VCC by whole V_BE drops and by rppd drops that carry mirrored currents, so each HBT's collector-emitter voltage is set by resistor drops alone and stays below 1.5 V. Current sources that sit high hand the rest of the rail to an sg13_hv NMOS cascode.
 
 ```
- ina_p/n --> inbuf --+
-                     +--> core [drawn] --> outdrv --> out_p/n --> 100 ohm load
- inb_p/n --> inbuf --+     ^       ^
-                           |       +-- core_bias (tail mirror, cascode gate chain, cascode-base string)
- ck_p/n  --> clkamp -------+ clock to the quads
+ ina_p/n --> inbuf [drawn] --+
+                             +--> core [drawn] --> outdrv [drawn] --> out_p/n --> 100 ohm load
+ inb_p/n --> inbuf [drawn] --+     ^       ^
+                                   |       +-- core_bias (tail mirror, cascode gate chain, cascode-base string)
+ ck_p/n  --> clkamp [drawn] -------+ clock to the quads
               ^ dcc[4:0]      ofsa[4:0], ofsb[4:0] --> idac --> core split tails
  iref    --> bias --> every block
 ```
 
-The datasheet, doc/datasheet.rst, gives the ports, operating conditions and characteristics over the corners, each figure marked as coming from the extraction or the model. The selector core (both Gilbert cells, quads, output and dummy cascodes and loads, and the tail reference) is drawn by hand in layout/lenmux_core.tcl and extracted with its parasitic capacitance, and every bench of the macro simulates the extracted core. The other blocks are schematics with estimated wire loads on the nets that would leave them.
+The datasheet, doc/datasheet.rst, gives the ports, operating conditions and characteristics over the corners, each figure marked as coming from the extraction or the model. The whole signal path and the clock path are drawn by hand: the selector core (both Gilbert cells, quads, output and dummy cascodes and loads, and the tail reference), the output driver, the input buffer and the clock amplifier each have a Magic script in layout/ and are extracted with their wiring capacitance, and every bench of the macro simulates all four extracted. The bias, the core's bias and the three trim DACs are schematics with estimated wire loads, and the wires between blocks carry estimated loads in the top netlist.
 
 ## Results
 
@@ -62,15 +62,15 @@ The full iref must flow for at least 4 ns before VCC rises through 1.5 V and mus
 
 ## Use
 
-`make typ` runs the pam4 bench at the typical corner and prints the four output levels and the RLM. `make trim CORNER=tt TEMP=27 SEED=1` runs production trim on the macro with the extracted core and prints both codes and the residuals before and after trim.
+`make typ` runs the pam4 bench at the typical corner (48 symbols a path, about 4 minutes) and prints the four output levels, the RLM, the symbol errors, the inner eye and the supply power. `make trim CORNER=tt TEMP=27 SEED=1` runs production trim on the macro with the drawn blocks extracted and prints both codes and the residuals before and after trim.
 
 `make model` builds the real-number model (model/lenmux.sv and its testbench) with Verilator. `make eye CORNER=tt TEMP=27 SEED=1` trims the part of that mismatch seed at that corner and temperature, takes the model's parameters from block runs with the trimmed codes, runs a PRBS13 pattern of 8,192 symbols a path through the model, prints the eye heights, the middle eye's width and the RLM, and writes records/eye_CORNER_TEMP_SEED.txt and doc/lenmux_eye_CORNER_TEMP_SEED.png. `make plots` remakes the datasheet's curves from the transistors (gnuplot, which it installs if missing).
 
-`make layout` draws the selector core with Magic (build/layout/lenmux_core.gds), `make extract` extracts it as signoff does, `make pex` runs the ac bench at one corner (`CORNER=tt`) on the extracted core beside the schematic and prints bandwidth and feedthrough of both paths, and `make layout-png` remakes doc/lenmux_core_layout.png.
+`make layout` draws the four drawn blocks with Magic (build/layout/lenmux_core.gds, lenmux_outdrv.gds, lenmux_inbuf.gds and lenmux_clkamp.gds), `make extract` extracts them as signoff does, `make pex` runs each block extracted against its schematic at one corner (`CORNER=tt`) in the block's own configuration and prints bandwidth and feedthrough of both paths (the ac bench) or the RLM and inner eye (the clock amplifier's pam4 bench), and `make layout-png` remakes the pictures doc/lenmux_BLOCK_layout.png.
 
 The records under records/ come from longer targets, run outside CI: `make offsets SAMPLES=200` (untrimmed offsets over mismatch seeds), `make drift` (20 parts trimmed at 27 C with their codes held at -5 and 85 C), `make crossings` (the shortest benches at the crossed corners that the specification's ranges allow) and `make phase` (the clock-to-data phase window, stepped out until symbol errors appear on both sides, at most `STEPS=6` steps of 2.5 ps a side). `JOBS=N` runs the seeds, crossings or skews N at a time, one ngspice thread each.
 
-`make check` is the test command: it runs the tests of the project's measurement and search code (`make test`) and then `signoff run` on every configuration in signoff/. The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Verilator 5, Tcl 8.6 and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. Rows that are not met yet, and parts of the specification that are not built yet, are listed in signoff/pending.
+`make check` is the test command: it runs the tests of the project's measurement and search code (`make test`) and then `signoff run` on every configuration in signoff/: the macro's (signoff/lenmux.toml) on seven cores, beside the four drawn blocks' own (core, outdrv, inbuf, clkamp), which run one after another on the eighth. It prints every configuration's report and verdict and fails if any configuration fails. The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Verilator 5, Tcl 8.6 and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. Rows that are not met yet, and parts of the specification that are not built yet, are listed in signoff/pending.
 
 ## Files
 
@@ -82,6 +82,6 @@ The records under records/ come from longer targets, run outside CI: `make offse
 | tools/ | Tcl: pattern generators, readers of bench output, trim search, the model's block fits and bench, probe lists, plots |
 | tests/ | tcltest files, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the configuration, the locked limits and the pending list |
-| layout/ | the Magic script of the drawn core, the KLayout script of its four-emitter HBT cell and the generator of its picture |
+| layout/ | one Magic script a drawn block, the procedures that they share, the script that runs one of the kit's PCells, and the generator of the layout pictures |
 | doc/ | datasheet, design review, design notes, and the datasheet's pictures |
 | records/ | records of the longer make targets |
