@@ -406,6 +406,23 @@ proc trim::run {directory header netlist mode {conditions {}}} {
     return $figures
 }
 
+# The cells that a configuration takes from their layouts: each [[cell]] table
+# with a layout key.
+proc trim::drawn_cells {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set cells {}
+    foreach table [lrange [regexp -all -inline -indices {\[\[cell\]\]} $text] 0 end] {
+        set rest [string range $text [lindex $table 1]+1 end]
+        regexp {^(.*?)(\n\[|$)} $rest -> body
+        if {[regexp {\nname\s*=\s*"([^"]+)"} $body -> name] && [regexp {\nlayout\s*=} $body]} {
+            lappend cells $name
+        }
+    }
+    return $cells
+}
+
 # A run folder with the corner's model lines and the leaf cells, for runs
 # outside signoff (make trim, make offsets, make drift).
 proc trim::standalone {mode cornerName temp seed} {
@@ -422,10 +439,12 @@ proc trim::standalone {mode cornerName temp seed} {
     close $channel
     set netlist [file join $directory cells.spice]
     set channel [open $netlist w]
+    set drawn [trim::drawn_cells [file join $root signoff lenmux.toml]]
     foreach path [lsort [glob -directory [file join $root cells] lenmux_*.spice]] {
-        # each drawn block as extracted, as signoff simulates it
+        # each block that the macro's configuration takes from its layout, as
+        # extracted, as signoff simulates it
         set cell [file rootname [file tail $path]]
-        if {[file exists [file join $root layout $cell.tcl]]} {
+        if {$cell in $drawn} {
             set path [file join $root build extracted $cell.spice]
             if {![file readable $path]} {
                 close $channel
