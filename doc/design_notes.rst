@@ -578,6 +578,49 @@ Clock amplifier
    the upper capacitor pads were drawn while the half's side was still
    that of the lower half.
 
+Clock amplifier followers with the amplifier extracted
+   With the clock amplifier extracted in the macro (revision 8079115), the
+   ef bench at tt read 8.6 dB of peaking against the row's 1 dB and
+   1.35 mV of ripple against 1 mV, where the amplifier's schematic reads
+   0.50 dB and 0.62 mV (revision a24dc15). A copy of the bench that prints
+   each follower's figure shows three misses. Under supply excitation with
+   the clock static, stage 1's followers peak by 8.6 dB (load1 to ef1),
+   stage 3's by 4.1 dB and stage 2's by 2.3 dB. With the clock driven
+   differentially, stage 3's follower (load3 to ckq) peaks by 3.1 dB. After
+   the input step, stage 2's follower output ef2_p moves by 1.35 mV
+   between 0.5 and 1 ns. The supply-driven peak is a notch near 50 GHz in
+   load1's supply response, where ef1 does not dip with it. Removing chosen
+   capacitances of the extracted amplifier in copies of the deck gave:
+
+   ============================================== ============================
+   Removed                                        Largest load1 to ef1 ratio
+   ============================================== ============================
+   nothing                                        2.65 (8.5 dB) at 50 GHz
+   every capacitance of tail1, tail1_c, tail1_e*  0.99, no peak
+   the tail cascodes' drain to source (3 stages)  0.99, no peak
+   four fifths of it                              1.12 (1.0 dB) at 71 GHz
+   three fifths of it                             1.29 (2.2 dB) at 63 GHz
+   every capacitance of load1, ef1, trim or bias  2.0 to 2.9
+   ============================================== ============================
+
+   The tail cascode's interleaved drain and source straps (Metal1, Metal2
+   and Metal3 on every finger at a 0.83 um pitch) put 40.6 fF between tail1
+   and tail1_c. The pair's common emitter follows the input common mode,
+   which follows VCC, and that capacitance turns it into collector current
+   in the conducting side's load. The clock-driven peak of stage 3 goes
+   with the follower sources' cascodes, whose straps put 40.6 fF of out and
+   about 20 fF of ef1 and ef2 onto efsrc*_c: without those six
+   capacitances it is gone, while the supply-driven peak grows to 11.7 dB.
+   Without any wiring capacitance of the amplifier the ripple stays at
+   1.38 mV, so it does not come from the wiring. The MOS finger straps would
+   need the drain and source on separate metals, and by a hand estimate the
+   Metal1 of the PCell's strips alone holds about a third of the coupling,
+   so no strap layout was found that would reach a fifth of it. Until the
+   amplifier is reworked, the macro's configuration takes its schematic,
+   which carries no estimated wire loads now that it must match the
+   layout, and signoff/clkamp.toml signs off the drawn amplifier on its
+   RLM row. The item is listed in signoff/pending.
+
 Shared procedures
    The three scripts first carried their own taps and via stacks. They now
    share ptap, ntap and stack from layout/common.tcl, where stack grows

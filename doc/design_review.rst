@@ -10,7 +10,7 @@ a review of the drawn core and the model added D1 to D5, and a review of
 the built macro at revision cbbb6bf added C1 to C6. A third review, of the
 drawn signal and clock paths, the held trim, the model and the release,
 added L1 to L8. P1 to P3 are repairs found in use of revision bf52462, and
-E1 to E3 are layout results of the drawn blocks that moved a row or the
+E1 to E4 are layout results of the drawn blocks that moved a row or the
 check's time.
 
 .. list-table::
@@ -358,3 +358,15 @@ check's time.
        Newton pass no longer counts as a failure.
      - tests/trim.test (failure-1 to failure-3); .ci/run wall time in the
        design notes.
+   * - E4
+     - serious
+     - With the drawn clock amplifier extracted in the macro, its followers
+       peak by 8.6 dB under supply excitation and by 3.1 dB with the clock
+       driven (ef_peaking, 1 dB), and stage 2's follower ripples by 1.35 mV
+       (ef_ripple, 1 mV) at tt. The stage 1 tail cascode's straps put
+       40.6 fF between tail1 and tail1_c.
+     - Not fixed yet: the macro's configuration takes the amplifier's
+       schematic, and signoff/clkamp.toml signs off the drawn amplifier on
+       its RLM row. The strap coupling must fall below a fifth.
+     - Pending: row clkamp_macro in signoff/pending; ``ef.peaking_db`` and
+       ``ef.ripple_mv`` once the macro takes the amplifier extracted.

@@ -14,7 +14,7 @@ The selector is a linearized Gilbert selector: one emitter-degenerated Gilbert c
  iref    --> bias --> every block
 ```
 
-The datasheet, doc/datasheet.rst, gives the ports, operating conditions and characteristics over the corners, each figure marked as coming from the extraction or the model. The whole signal path and the clock path are drawn by hand: the selector core (both Gilbert cells, quads, output and dummy cascodes and loads, and the tail reference), the output driver, the input buffer and the clock amplifier each have a Magic script in layout/ and are extracted with their wiring capacitance, and every bench of the macro simulates all four extracted. The bias, the core's bias and the three trim DACs are schematics with estimated wire loads, and the wires between blocks carry estimated loads in the top netlist.
+The datasheet, doc/datasheet.rst, gives the ports, operating conditions and characteristics over the corners, each figure marked as coming from the extraction or the model. The whole signal path and the clock path are drawn by hand: the selector core (both Gilbert cells, quads, output and dummy cascodes and loads, and the tail reference), the output driver, the input buffer and the clock amplifier each have a Magic script in layout/ and are extracted with their wiring capacitance. Every bench of the macro simulates the core, the output driver and both input buffers extracted. The clock amplifier is signed off extracted in its own configuration, but the macro's benches still take its schematic, because extracted its emitter followers miss the peaking and ripple rows (listed in signoff/pending, with the analysis in the design notes). The bias, the core's bias and the three trim DACs are schematics with estimated wire loads, and the wires between blocks carry estimated loads in the top netlist.
 
 ## Results
 
