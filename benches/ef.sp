@@ -41,7 +41,7 @@ cload_n out_n 0 30f
 
 vparam_step param_step 0 {step_at}
 .save v(param_step)
-.options klu
+.options klu rshunt=1e12
 
 .control
 set num_threads=1

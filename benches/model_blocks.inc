@@ -39,7 +39,7 @@ cload_p out_p 0 30f
 cload_n out_n 0 30f
 
 .option method=gear
-.options klu
+.options klu rshunt=1e12
 .save v(src_a_p) v(src_a_n) v(src_b_p) v(src_b_n) v(ina_p) v(ina_n) v(inb_p) v(inb_n)
 + v(src_ck_p) v(src_ck_n) v(xdut.core_p) v(xdut.core_n) v(out_p) v(out_n)
 

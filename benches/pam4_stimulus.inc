@@ -72,5 +72,8 @@ vparam_skew param_skew 0 {phase_skew}
 * klu factors the drawn blocks' coupling capacitances about ten times faster than
 * the default solver: the pam4 bench at tt ran in 3.3 instead of 10.5 minutes, with
 * the same figures
-.options klu
+* klu's operating points stopped on a singular matrix at the slow corners until
+* every node got a 1 tohm shunt, which moved the pam4 bench's figures at tt by
+* 0.3 mV at most
+.options klu rshunt=1e12
 

@@ -12,11 +12,11 @@ Path offsets and the clock's duty cycle are trimmed in production through
 
 ::
 
-    ina_p/n --> inbuf --+
-                        +--> core --> outdrv --> out_p/n --> 100 ohm load
-    inb_p/n --> inbuf --+     ^  ^
-                              |  +-- core_bias
-    ck_p/n  --> clkamp -------+
+    ina_p/n --> inbuf [drawn] --+
+                                +--> core [drawn] --> outdrv [drawn] --> out_p/n --> 100 ohm load
+    inb_p/n --> inbuf [drawn] --+     ^  ^
+                                      |  +-- core_bias
+    ck_p/n  --> clkamp [drawn] -------+
                  ^ dcc[4:0]     ofsa[4:0], ofsb[4:0] --> idac --> core split tails
     iref    --> bias --> every block
 
@@ -29,11 +29,16 @@ driver is emitter followers into a degenerated cascode pair with 50 ohm
 back-termination.
 
 Every figure below says where it comes from. "Extraction" is a bench of the
-whole macro in transistors with the selector core extracted from its layout
-(wiring capacitance, no wire resistance) and the other blocks as schematics
-with estimated wire loads. "Model" is the real-number model, whose
-parameters come from block runs on the same netlist at the same corner. The
-runs are named as follows.
+whole macro in transistors with the drawn blocks that the macro's
+configuration takes from their layouts extracted (wiring capacitance, no
+wire resistance), and the other blocks as schematics. Each run below says
+which blocks it took extracted. The clock amplifier is drawn and signed off
+extracted in its own configuration, but the macro's benches of the CI run
+take its schematic, which carries no estimated wire loads, because
+extracted its emitter followers miss the peaking and ripple rows (design
+notes, "Drawn signal and clock paths"). "Model" is the real-number model,
+whose parameters come from block runs on the same netlist at the same
+corner. The runs are named as follows.
 
 ========= =====================================================================
 Run       Command

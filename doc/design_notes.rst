@@ -701,6 +701,20 @@ Simulation time with the drawn blocks
    keep the default solver: KLU's operating points needed three times the
    iterations there, and the dc sweep gained only 15 %.
 
+KLU operating points at the slow corners
+   The first .ci/run with KLU (revision a24dc15) stopped the pam4 bench at
+   slow_hot in the macro's configuration and at slow_cold and slow_hot in
+   the clock amplifier's: the operating point of the power-up run, with
+   the supply at zero, failed dynamic gmin stepping, true gmin stepping and
+   source stepping on a singular matrix, and the run gave no value. With a
+   1 Tohm shunt from every node to ground (``rshunt=1e12``) the same decks
+   converged in dynamic gmin stepping and ran through in 2.3 to 2.8
+   minutes. At tt the shunt moved the largest Vce of the power-up run from
+   1.33957 to 1.33987 V and left every other figure of the bench as it
+   was (RLM 0.9861, levels -322.19, -106.15, 114.19 and 330.10 mV, inner
+   eye 187.80 mV, power 408.8 mW). Every deck and the trim that use KLU set
+   the shunt with it.
+
 Trim
 ----
 

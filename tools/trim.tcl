@@ -83,7 +83,7 @@ rload out_p out_n 100
 cload_p out_p 0 30f
 cload_n out_n 0 30f
 .option method=gear
-.options klu
+.options klu rshunt=1e12
 .save v(out_p) v(out_n) v(vcc)
 .end}]
     close $channel
@@ -91,10 +91,11 @@ cload_n out_n 0 30f
 
 # An ngspice line that means a failed simulation. klu warns of a singular matrix
 # on the first newton pass of every operating point and then converges, while a
-# point that fails still prints an error.
+# point that fails still prints an error. The warning can land inside a model's
+# debug line, because ngspice's two output streams share the log.
 proc trim::failure {line} {
-    expr {[regexp -nocase {error|timestep too small|singular matrix|aborted} $line]
-        && ![regexp {^Warning: singular matrix} $line]}
+    regsub -all {Warning: singular matrix} $line {} line
+    regexp -nocase {error|timestep too small|singular matrix|aborted} $line
 }
 
 proc trim::start {deck} {
