@@ -26,6 +26,7 @@ rs_ck_p src_ck_p ck_p 50
 rs_ck_n src_ck_n ck_n 50
 
 rload out_p out_n 100
+.options klu rshunt=1e12
 
 .control
 set num_threads=1

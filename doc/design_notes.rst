@@ -697,9 +697,8 @@ Simulation time with the drawn blocks
    singular matrix on the first Newton pass of every operating point and
    then converges, so the trim and the model bench no longer take that
    warning for a failure, while an error, a timestep too small or any
-   other singular-matrix line still fails the run. The dc and ac benches
-   keep the default solver: KLU's operating points needed three times the
-   iterations there, and the dc sweep gained only 15 %.
+   other singular-matrix line still fails the run. The ac bench keeps the
+   default solver.
 
 KLU operating points at the slow corners
    The first .ci/run with KLU (revision a24dc15) stopped the pam4 bench at
@@ -713,7 +712,12 @@ KLU operating points at the slow corners
    1.33957 to 1.33987 V and left every other figure of the bench as it
    was (RLM 0.9861, levels -322.19, -106.15, 114.19 and 330.10 mV, inner
    eye 187.80 mV, power 408.8 mW). Every deck and the trim that use KLU set
-   the shunt with it.
+   the shunt with it. Without the shunt, KLU's operating points in the dc
+   bench had taken three times the iterations of the default solver. With
+   it the dc bench took 1.5 minutes at tt instead of 4.8 and gave the same
+   deviation and Vce figures at all four corners as the .ci/run of revision
+   0b322b3, except one balanced state's Vce at tt (1.18060 against
+   1.18061 V), so the dc bench uses KLU too.
 
 Trim
 ----
