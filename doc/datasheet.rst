@@ -44,15 +44,25 @@ corner. The runs are named as follows.
 Run       Command
 ========= =====================================================================
 CI        ``signoff run signoff/lenmux.toml`` in the .ci/run of revision
-          82787bc on a clean clone
-SIM       ``signoff sim signoff/lenmux.toml BENCH --corner C -j 1`` with the
-          benches of revision 5357b62, at each of the four corners (signoff
+          5bb834a on a clean clone: core, output driver and input buffers
+          extracted, clock amplifier schematic
+CLK       ``signoff run signoff/clkamp.toml`` in the same .ci/run: all four
+          drawn blocks extracted
+SIM       ``signoff sim signoff/lenmux.toml BENCH --corner C -j 1`` on
+          revision 5bb834a, at each of the four corners, as in CI (signoff
           runs the ports, supply and noise benches only here, since no row
           uses them)
-EYE       ``make eye CORNER=tt TEMP=27 SEED=1`` on revision 5357b62
-PHASE     ``make phase``, records/phase.txt
-RANGE     ``tclsh tools/trim.tcl --range tt 27 0`` on revision 028fdd5
+EYE       ``make eye CORNER=tt TEMP=27 SEED=1`` on revision 5357b62, with
+          the core alone extracted
+PHASE     ``make phase``, records/phase.txt, on revision 98d0e2f with the
+          core alone extracted
+RANGE     ``tclsh tools/trim.tcl --range tt 27 0`` on revision 028fdd5, with
+          the core alone extracted
 ========= =====================================================================
+
+The EYE, PHASE and RANGE runs and the records of ``make offsets`` and
+``make drift`` were not repeated with the output driver and the input
+buffers drawn, so their figures are those of the revisions named.
 
 Ports
 -----
@@ -112,24 +122,27 @@ trim rows.
 ================================================ ===== ===== ===== ================= ========== ===
 Parameter                                        Min   Typ   Max   Limit             Source     Run
 ================================================ ===== ===== ===== ================= ========== ===
-Bandwidth, pins to loaded output (GHz)           48.5  69.3  69.3  at least 32       extraction CI
-Gain at 1 GHz, pins to load (dB)                 3.21  4.47  4.51  at least 0        extraction CI
+Bandwidth, pins to loaded output (GHz)           37.4  51.7  51.7  at least 32       extraction CI
+Gain at 1 GHz, pins to load (dB)                 3.13  4.39  4.44  at least 0        extraction CI
 Inactive-input feedthrough at 28 GHz (dB)        -47.2 -46.4 -44.6 at most -30       extraction CI
-Static deviation over 600 mVppd (%)              0.20  0.24  0.31  at most 4         extraction CI
-Output swing at full scale, outer levels (mVppd) 576   651   656                     extraction CI
-RLM at 56 GBd, 48 symbols a path                 0.983 0.989 0.993 at least 0.92     extraction CI
-RLM at 56 GBd, 160 symbols a path                0.970 0.974 0.984 at least 0.92     extraction CI
-RLM at 64 GBd (stretch)                          0.965 0.990 0.990 at least 0.97     extraction CI
-Inner eye height, 48 symbols a path (mV)         175   186   196                     extraction CI
-Data delay, pins to output (ps)                  9.5   10.1  13.7                    extraction CI
-Clock delay, clock pins to output (ps)           21.4  23.8  31.3                    extraction CI
-Clock-edge glitch, inputs at one level (mVpp)    27.9  31.8  37.1                    extraction CI
+Static deviation over 600 mVppd (%)              0.20  0.24  0.30  at most 4         extraction CI
+Output swing at full scale, outer levels (mVppd) 559   652   653                     extraction CI
+RLM at 56 GBd, 48 symbols a path                 0.954 0.986 0.986 at least 0.92     extraction CI
+RLM at 56 GBd, clock amplifier extracted too     0.953 0.986 0.986 at least 0.92     extraction CLK
+RLM at 56 GBd, 160 symbols a path                0.974 0.978 0.982 at least 0.92     extraction CI
+RLM at 64 GBd (stretch)                          0.927 0.971 0.980 at least 0.97     extraction CI
+Inner eye height, 48 symbols a path (mV)         134   188   189                     extraction CI
+Data delay, pins to output (ps)                  12.6  13.2  17.3                    extraction CI
+Clock delay, clock pins to output (ps)           22.6  25.2  32.5                    extraction CI
+Clock-edge glitch, inputs at one level (mVpp)    15.5  17.3  19.9                    extraction CI
 Supply power while interleaving (mW)             358   409   440   at most 580 at tt extraction CI
-Largest Vce from power-up on (V)                 1.33  1.36  1.43  at most 1.5       extraction CI
-Emitter-follower peaking (dB)                    0.45  0.55  0.60  at most 1         extraction CI
+Largest Vce from power-up on (V)                 1.32  1.34  1.42  at most 1.5       extraction CI
+Emitter-follower peaking (dB)                    0.39  0.50  0.55  at most 1         extraction CI
 ================================================ ===== ===== ===== ================= ========== ===
 
-The output swing at full scale is set by the gain, so the port's nominal
+The stretch bandwidth of 45 GHz is missed at slow_hot and the stretch RLM
+of 0.97 at 64 GBd at slow_cold and slow_hot, and both are listed in
+signoff/pending. The output swing at full scale is set by the gain, so the port's nominal
 600 mVppd is a typical figure. The glitch is read over one clock period
 after both inputs have rested at one level for three periods. It scales
 with the level that both paths carry (the glitch runs of the model bench)
@@ -148,37 +161,41 @@ same figures with either selection.
 Port, frequency              tt     slow   slow   fast   Min    Source
                                     cold   hot    hot
 ============================ ====== ====== ====== ====== ====== ======
-Data input, 1 GHz (dB)       46.3   28.4   29.1   27.3   27.3   extraction
-Data input, 28 GHz (dB)      15.2   13.3   12.8   16.8   12.8   extraction
-Data input, 40 GHz (dB)      10.9   9.1    8.5    12.6   8.5    extraction
+Data input, 1 GHz (dB)       42.4   27.8   28.4   27.6   27.6   extraction
+Data input, 28 GHz (dB)      10.7   9.2    8.7    12.1   8.7    extraction
+Data input, 40 GHz (dB)      6.5    5.3    5.1    7.7    5.1    extraction
 Clock input, 1 GHz (dB)      47.6   27.5   27.2   27.2   27.2   extraction
-Clock input, 28 GHz (dB)     18.3   16.7   16.3   19.0   16.3   extraction
-Clock input, 40 GHz (dB)     15.0   13.7   13.3   16.0   13.3   extraction
-Output, 1 GHz (dB)           43.5   27.1   26.1   26.7   26.1   extraction
-Output, 28 GHz (dB)          15.0   13.8   13.3   15.5   13.3   extraction
-Output, 40 GHz (dB)          11.9   10.8   10.4   12.6   10.4   extraction
+Clock input, 28 GHz (dB)     18.4   16.7   16.3   19.1   16.3   extraction
+Clock input, 40 GHz (dB)     15.0   13.6   13.3   16.0   13.3   extraction
+Output, 1 GHz (dB)           42.0   27.0   26.0   26.7   26.0   extraction
+Output, 28 GHz (dB)          13.3   12.2   11.7   13.9   11.7   extraction
+Output, 40 GHz (dB)          10.1   9.1    8.8    10.9   8.8    extraction
 ============================ ====== ====== ====== ====== ====== ======
 
 The 30 fF load capacitors are outside the output port. The terminations
 are rppd, whose sheet resistance moves with the resistor corner, which sets
-the return loss at 1 GHz.
+the return loss at 1 GHz. The data inputs lost 4.5 dB at 28 GHz and at
+40 GHz at tt against the buffer's schematic (15.2 and 10.9 dB on revision
+5357b62), where the drawn buffer adds 13 to 14 fF of wiring a side on in_p
+and in_n beside the pad wire's estimate. The clock input takes the clock
+amplifier's schematic, as in CI.
 
 Supply rejection
 ----------------
 
 Differential output per volt of ripple on VCC, from an ac run of the supply
 bench from 10 MHz to 50 GHz with the clock static each way (SIM, bench
-supply). The worst point is at the top of the sweep at every corner. The
-design notes (section Model, entry Supply rejection) name the nodes that
-set it.
+supply). The worst point lies between 28 and 41 GHz. The design notes
+(section Model, entry Supply rejection) analyse the rejection with the core
+alone drawn, where the worst point lay at the top of the sweep.
 
 =========== ========== ========== ========== ===================== ==========
 Corner      100 MHz    1 GHz      10 GHz     Worst                 Source
 =========== ========== ========== ========== ===================== ==========
-tt          -55.0 dB   -46.8 dB   -40.7 dB   -32.5 dB at 50 GHz    extraction
-slow_cold   -54.3 dB   -46.4 dB   -41.1 dB   -32.3 dB at 50 GHz    extraction
-slow_hot    -55.3 dB   -47.6 dB   -42.7 dB   -34.7 dB at 47.7 GHz  extraction
-fast_hot    -56.0 dB   -47.6 dB   -40.7 dB   -33.7 dB at 50 GHz    extraction
+tt          -55.4 dB   -47.4 dB   -39.3 dB   -33.4 dB near 39 GHz  extraction
+slow_cold   -54.8 dB   -46.9 dB   -39.0 dB   -32.9 dB near 36 GHz  extraction
+slow_hot    -55.8 dB   -48.1 dB   -40.3 dB   -37.0 dB near 29 GHz  extraction
+fast_hot    -56.5 dB   -48.4 dB   -39.9 dB   -35.2 dB near 40 GHz  extraction
 =========== ========== ========== ========== ===================== ==========
 
 Output noise
@@ -194,11 +211,11 @@ two paths agree within 0.02 %.
 ==================================================== ====== ====== ====== ==========
 Parameter                                            Min    Typ    Max    Source
 ==================================================== ====== ====== ====== ==========
-Output noise density at 1 GHz (nV/sqrt(Hz))          8.47   9.09   9.84   extraction
-Output noise density at 28 GHz (nV/sqrt(Hz))         7.63   7.72   7.81   extraction
-Output noise, 10 MHz to 40 GHz (uV rms)              1492   1529   1571   extraction
-Input-referred noise density at 1 GHz (nV/sqrt(Hz))  5.26   5.43   6.22   extraction
-Input-referred noise, 10 MHz to 40 GHz (uV rms)      856    869    1034   extraction
+Output noise density at 1 GHz (nV/sqrt(Hz))          8.42   9.04   9.80   extraction
+Output noise density at 28 GHz (nV/sqrt(Hz))         6.96   7.45   7.55   extraction
+Output noise, 10 MHz to 40 GHz (uV rms)              1436   1484   1528   extraction
+Input-referred noise density at 1 GHz (nV/sqrt(Hz))  5.28   5.46   6.25   extraction
+Input-referred noise, 10 MHz to 40 GHz (uV rms)      876    889    1073   extraction
 ==================================================== ====== ====== ====== ==========
 
 Trim
@@ -221,13 +238,13 @@ Offset range at the output, codes 0 and 31 against 16 (mV, tt)  -53.3 and +50.0 
 Offset step at the output (mV a code, tt)                       about 3.3              extraction RANGE
 Path A selection duty at duty codes 0, 16 and 31 (%, tt)        44.66, 49.96 and 55.05 extraction RANGE
 Untrimmed output offset, sigma over 200 seeds (mV, tt)          14.0 and 13.8          extraction records/offsets.txt
-Residual offset after trim, 5 seeds at each corner (mV)         0.04 to 1.58           extraction CI
-Duty error after trim, 5 seeds at each corner (% of the period) 0.00 to 0.43           extraction CI
+Residual offset after trim, 5 seeds at each corner (mV)         0.09 to 1.53           extraction CI
+Duty error after trim, 5 seeds at each corner (% of the period) 0.00 to 0.47           extraction CI
 Codes at 0 or 31 after trim, 20 trims                           none                   extraction CI
 =============================================================== ====================== ========== ===================
 
 With the codes of a trim at 27 C and 3.3 V held, 20 parts (``make drift``,
-records/drift.txt) stay within 3 mV of offset and 1 % of duty error at
+records/drift.txt, with the core alone drawn) stay within 3 mV of offset and 1 % of duty error at
 -5 and 85 C and at 3.135 and 3.465 V, except one: seed 5 reads 3.25 mV on
 path B at 85 C, because the offset DAC's low bits gain up to 2.2 % on its
 upper bits from 27 to 85 C. The largest duty error of the 20 parts over
@@ -238,7 +255,7 @@ Phase window
 
 The pam4 bench places each DAC symbol's centre on the centre of its
 selection window from the delays that it measures. Moving the data against
-the clock at tt (PHASE, core extracted) leaves the output free of symbol
+the clock at tt (PHASE, core alone extracted) leaves the output free of symbol
 errors from -12.5 to +15.0 ps, with RLM at least 0.92 from -12.5 to
 +12.5 ps. The first errors appear at -15.0 and +17.5 ps.
 
@@ -262,26 +279,30 @@ over all of them. Path and driver figures are those of path A.
 ====================================== ========== ========== ========== ========== ============ ==========
 Figure                                 tt         slow_cold  slow_hot   fast_hot   Limit        Source
 ====================================== ========== ========== ========== ========== ============ ==========
-Gain at 1 GHz, pins to load (dB)       4.49       4.25       3.35       4.44       at least 0   model
-RLM over the pam4 pattern, model       0.987      0.988      0.978      0.984                   model
-RLM over the pam4 pattern, transistors 0.990      0.993      0.981      0.986                   extraction
-RLM difference                         0.0034     0.0052     0.0034     0.0023     at most 0.02 model
-Largest mean-level difference (mV)     2.48       2.85       7.38       4.55       at most 4    model
-Inner eye, model (mV)                  198.5      196.2      166.4      193.8                   model
-Inner eye, transistors (mV)            184.0      192.3      170.4      171.9                   extraction
-Inner eye difference (mV)              14.5       3.9        4.0        21.8       at most 10   model
-Path pole (GHz) and q                  57.5, 0.96 52.3, 1.02 48.1, 0.96 62.5, 0.92              model
-Path zero (GHz)                        121        141        none       125                     model
-Driver pole (GHz) and q                79.1, 0.69 67.1, 0.71 60.4, 0.64 91.0, 0.63              model
-Selector edge, 10 to 90 % (ps)         4.4        5.2        6.2        3.3                     model
-Glitch at each edge (% of the level)   8.0        8.1        6.9        7.9                     model
-Self-heating tail (% of a step, ns)    3.4, 12.8  2.9, 13.0  2.1, 13.3  3.7, 12.8               model
+Gain at 1 GHz, pins to load (dB)       4.37       4.13       3.18       4.31       at least 0   model
+RLM over the pam4 pattern, model       0.980      0.972      0.951      0.982                   model
+RLM over the pam4 pattern, transistors 0.986      0.977      0.953      0.985                   extraction
+RLM difference                         0.0060     0.0055     0.0024     0.0033     at most 0.02 model
+Largest mean-level difference (mV)     1.62       2.21       9.35       3.64       at most 4    model
+Inner eye, model (mV)                  206.9      184.0      120.2      200.2                   model
+Inner eye, transistors (mV)            184.4      183.7      121.5      172.2                   extraction
+Inner eye difference (mV)              22.5       0.3        1.3        28.0       at most 10   model
+Path pole (GHz) and q                  46.6, 0.95 42.7, 0.97 37.2, 0.92 49.6, 0.91              model
+Path zero (GHz)                        none       none       none       none                    model
+Driver pole (GHz) and q                67.4, 0.66 60.4, 0.68 51.9, 0.62 73.5, 0.61              model
+Selector edge, 10 to 90 % (ps)         2.7        4.6        6.3        1.6                     model
+Glitch at each edge (% of the level)   6.7        6.6        5.7        6.7                     model
+Self-heating tail (% of a step, ns)    3.4, 14.1  2.9, 14.3  2.1, 15.1  3.6, 14.1               model
 ====================================== ========== ========== ========== ========== ============ ==========
 
 The model's inner eye is wider than the transistors' at tt and fast_hot,
 because it lacks part of the output's overshoot after a switch from one
-path to the other (design notes, section Model). Row model_eye is listed in
-signoff/pending with those figures.
+path to the other, and its outer levels lie beyond the transistors' at
+slow_hot (design notes, section Model). Rows model_eye and model_levels are
+listed in signoff/pending with those figures. The figures come from the CI
+run, whose transistor netlists take the core, the output driver and the
+input buffers extracted. The PRBS figures below come from an earlier model
+on the core alone drawn (EYE).
 
 Over a PRBS13 pattern, Gray-coded, 8,192 symbols a path, on a part trimmed
 at tt, 27 C and seed 1 (EYE, model, records/eye_tt_27_1.txt):
@@ -320,6 +341,35 @@ Curves
    The model's eye over 8,192 symbols a path on the part of seed 1 trimmed at
    tt and 27 C (``make eye CORNER=tt TEMP=27 SEED=1``, model).
 
+Layout
+------
+
+Four blocks are drawn by hand from the kit's device cells, each by one Magic
+script, and each passes the kit's DRC with no error and matches its
+schematic in LVS (CI and CLK). The instance of the input buffer serves both
+paths.
+
+============================ ============ ========================== ==========
+Block                        Area (um2)   Wiring capacitance (fF)    Source
+============================ ============ ========================== ==========
+Selector core                11,582       457                        extraction
+Output driver                29,250       987                        extraction
+Input buffer                 17,902       428                        extraction
+Clock amplifier              28,518       1,852                      extraction
+============================ ============ ========================== ==========
+
 .. figure:: lenmux_core_layout.png
 
    The drawn selector core (``make layout-png``).
+
+.. figure:: lenmux_outdrv_layout.png
+
+   The drawn output driver (``make layout-png``).
+
+.. figure:: lenmux_inbuf_layout.png
+
+   The drawn input buffer (``make layout-png``).
+
+.. figure:: lenmux_clkamp_layout.png
+
+   The drawn clock amplifier (``make layout-png``).

@@ -673,10 +673,32 @@ Current density
 Bandwidth with the whole signal path drawn
    With all four blocks extracted the ac bench reads 37.4 GHz at slow_hot
    against 48.5 GHz with the core alone (``signoff sim signoff/lenmux.toml
-   ac --corner slow_hot`` on revision 4729d74), so the specification's
-   32 GHz holds and the 45 GHz stretch row is missed there. The stretch
+   ac --corner slow_hot`` on revision 4729d74), and the .ci/run of revision
+   5bb834a, with the clock amplifier's schematic, gives the same figure,
+   so the specification's 32 GHz holds and the 45 GHz stretch row is missed
+   there. The stretch
    rows are measured and not tuned for, and the miss is listed in
    signoff/pending.
+
+Figures that moved with the driver and the buffers drawn
+   Against the .ci/run of revision 82787bc (core alone drawn), the .ci/run
+   of revision 0b322b3 (core, output driver and input buffers extracted,
+   the clock amplifier's schematic) moved these rows by more than their
+   noise. The bandwidth fell from 48.5 to 69.3 GHz over the corners to 37.4
+   to 51.7 GHz (37.4 at slow_hot), mostly through the driver's base and ef
+   nets and the buffer's ef nets (entries above). The gain at 1 GHz fell by
+   0.07 to 0.08 dB. RLM at 56 GBd fell from 0.983 to 0.954 at slow_hot and
+   from 0.993 to 0.978 at slow_cold, while tt and fast_hot moved by 0.003
+   at most, and the 160-symbol RLM held within 0.007. The stretch RLM at
+   64 GBd fell from 0.965 to 0.927 at slow_hot and from 0.990 to 0.971 at
+   tt. The slow corners, where the output settles least within a symbol,
+   lose the most, which follows the lost bandwidth, but no run has traced
+   the RLM to single nets. Nothing was
+   changed for it, because the locked rows hold (RLM with 0.034 of margin)
+   and the stretch rows are measured and not tuned for. The model's level
+   and eye differences grew (9.3 mV of level difference at slow_hot, 22.5
+   and 28.0 mV of eye difference at tt and fast_hot), and both rows stay
+   listed.
 
 Simulation time with the drawn blocks
    With all four blocks extracted the dc bench took 4.8 minutes at tt
@@ -1025,3 +1047,30 @@ The model bench at slow_hot (about 22 minutes, most of it the 384-symbol
 transistor run) and the trims decide the spec check's length, so a shorter
 transistor run in the model bench, which must stay longer than the 13 ns
 self-heating tail, is where time would be won.
+
+With the output driver and the input buffers drawn and extracted in the
+macro's benches and four more configurations, ``make check`` runs
+signoff/lenmux.toml on seven cores beside the four block configurations,
+which run one after another on the eighth. The first such .ci/run, of
+revision 0b322b3 (KLU in the pam4, ef and model decks and the trim, the dc
+bench on the default solver), took 32 min 17 s of wall time and 210
+CPU-minutes: the macro's spec check 23.7 minutes and its three faults 6.5
+minutes. With the dc bench on KLU and fault builds that no longer rebuild
+the model, the .ci/run of revision 5bb834a on a clean clone with an empty
+HOME took 27 min 46 s and 184 CPU-minutes (``/usr/bin/time``, 8 cores, no
+other run), with these parts:
+
+============================ ======= ======================================
+Configuration                Cores   Wall time of its checks
+============================ ======= ======================================
+signoff/lenmux.toml          7       spec 21.3 min, faults 4.1 min
+signoff/clkamp.toml          1       DRC 51 s, LVS 28 s, pam4 at four
+                                     corners 12.2 min
+signoff/core.toml            1       DRC 71 s, ac at four corners 3.4 min,
+                                     fault 37 s
+signoff/inbuf.toml           1       DRC 79 s, ac at four corners 3.1 min
+signoff/outdrv.toml          1       DRC 62 s, ac at four corners 3.1 min
+============================ ======= ======================================
+
+The block configurations took about 28 minutes together on their core, so
+the two lanes end within about two minutes of each other.

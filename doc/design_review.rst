@@ -304,8 +304,9 @@ check's time.
      - The extraction leaves interchangeable emitter nets unnamed, so every
        Vce probe on the follower sources and split tails would fail.
      - Every such strap carries a label with its schematic name.
-     - The dc, ef and pam4 benches with all four blocks drawn, every Vce
-       probe read.
+     - The dc, ef and pam4 benches of signoff/lenmux.toml with the core,
+       driver and buffers extracted, and the pam4 bench of
+       signoff/clkamp.toml with all four, every Vce probe read.
    * - P1
      - serious
      - Two layout builds at once (two fault builds that signoff runs side by
@@ -341,8 +342,8 @@ check's time.
      - moderate
      - The drawn output driver's base buses (about 46 fF) and the bypass
        bottom plates on ef (38 fF) cost 14 GHz at tt (55.2 against
-       69.3 GHz), and with all four blocks drawn the bandwidth at slow_hot
-       is 37.4 GHz, below the 45 GHz stretch row.
+       69.3 GHz), and with the driver and buffers drawn the bandwidth at
+       slow_hot is 37.4 GHz, below the 45 GHz stretch row.
      - Base buses narrowed and set apart, ef reached through fingers; the
        rest is set by sixteen pair instances a side and the bypass area.
        The locked 32 GHz row holds; the stretch miss is listed.

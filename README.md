@@ -18,32 +18,33 @@ The datasheet, doc/datasheet.rst, gives the ports, operating conditions and char
 
 ## Results
 
-Every figure below is from the .ci/run of revision 82787bc on a clean clone on 2026-12-20 (`signoff run signoff/lenmux.toml`, SIGNOFF OPEN with only the model's level and eye rows open, and all three planted faults caught), worst case at each corner. In every bench the selector core is extracted from its layout with its wiring capacitance (457 fF; wire resistance is not extracted) and the other blocks are schematics with estimated wire loads, so each figure is marked "core extracted". Bandwidth and feedthrough, which the specification measures on the extracted core, give the same worst figures and ranges in `signoff run signoff/core.toml` of that run, which also passed DRC and LVS of the drawn core. Trim rows are the worst of five fixed mismatch seeds. The corners are in the locked limits: tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -5 C), slow_hot (ss, 3.135 V, 85 C) and fast_hot (ff, 3.465 V, 85 C).
+Every figure below is from the .ci/run of revision 5bb834a on a clean clone on 2026-12-21, worst case at each corner. That run took 27 min 46 s on 8 cores and ended with `signoff run signoff/lenmux.toml` SIGNOFF OPEN, only the model's level and eye rows open and all three planted faults caught, and with SIGNOFF PASS for signoff/core.toml, signoff/outdrv.toml, signoff/inbuf.toml and signoff/clkamp.toml, each with zero DRC errors, an LVS match and its locked rows at the four corners. In the macro's benches the selector core, the output driver and both input buffers are extracted from their layouts with their wiring capacitance (457, 987 and 428 fF; wire resistance is not extracted), and the clock amplifier, the bias and the trim DACs are schematics. The row marked signoff/clkamp.toml is the pam4 bench of the clock amplifier's own configuration, which takes all four drawn blocks extracted (the amplifier's wiring is 1,852 fF). Trim rows are the worst of five fixed mismatch seeds. The corners are in the locked limits: tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -5 C), slow_hot (ss, 3.135 V, 85 C) and fast_hot (ff, 3.465 V, 85 C).
 
-| Row | Limit | tt | slow_cold | slow_hot | fast_hot | Bench | Netlist |
-|---|---|---|---|---|---|---|---|
-| Bandwidth, pins to loaded output (GHz) | at least 32 | 69.3 | 64.3 | 48.5 | 69.1 | ac | core extracted |
-| Gain at 1 GHz (dB) | at least 0 | 4.47 | 4.14 | 3.21 | 4.51 | ac | core extracted |
-| Static deviation over 600 mVppd (%) | at most 4 | 0.24 | 0.20 | 0.31 | 0.30 | dc | core extracted |
-| Inactive-input feedthrough at 28 GHz (dB) | at most -30 | -46.4 | -45.6 | -44.6 | -46.7 | ac | core extracted |
-| RLM at 56 GBd | at least 0.92 | 0.989 | 0.993 | 0.983 | 0.986 | pam4 | core extracted |
-| Symbol errors at 56 GBd | 0 | 0 | 0 | 0 | 0 | pam4 | core extracted |
-| Offset after trim (mV) | at most 3 | 1.34 | 1.58 | 1.13 | 1.57 | trim | core extracted |
-| Duty error after trim (% of the period) | at most 1 | 0.19 | 0.43 | 0.24 | 0.29 | trim | core extracted |
-| Power while interleaving (mW) | at most 580 at tt | 409 | | | | pam4 | core extracted |
-| Largest Vce from power-up on (V) | at most 1.5 | 1.35 | 1.33 | 1.34 | 1.43 | pam4 | core extracted |
-| Largest Vce, static and undriven states (V) | at most 1.5 | 1.40 | 1.44 | 1.37 | 1.42 | dc | core extracted |
-| Emitter-follower peaking (dB) | at most 1 | 0.55 | 0.60 | 0.49 | 0.45 | ef | core extracted |
-| Emitter-follower ripple after a step (mV) | at most 1 | 0.63 | 0.67 | 0.52 | 0.51 | ef | core extracted |
-| RLM over 160 symbols at 56 GBd (project row) | at least 0.92 | 0.974 | 0.984 | 0.981 | 0.970 | pam4_160 | core extracted |
-| Stretch: bandwidth (GHz) | at least 45 | 69.3 | 64.3 | 48.5 | 69.1 | ac | core extracted |
-| Stretch: RLM at 64 GBd | at least 0.97 | 0.990 | 0.989 | 0.965, missed | 0.987 | pam4_64 | core extracted |
-| Model against transistors, RLM difference | at most 0.02 | 0.0034 | 0.0052 | 0.0034 | 0.0023 | model | model and core extracted |
-| Model against transistors, largest level difference (mV, project row) | at most 4 | 2.48 | 2.85 | 7.38, missed | 4.55, missed | model | model and core extracted |
-| Model against transistors, inner eye difference (mV, project row) | at most 10 | 14.5, missed | 3.90 | 4.02 | 21.8, missed | model | model and core extracted |
-| Model's gain at 1 GHz (dB, project row) | at least 0 | 4.49 | 4.25 | 3.35 | 4.44 | model_fit | model |
+| Row | Limit | tt | slow_cold | slow_hot | fast_hot | Bench |
+|---|---|---|---|---|---|---|
+| Bandwidth, pins to loaded output (GHz) | at least 32 | 51.7 | 49.0 | 37.4 | 50.3 | ac |
+| Gain at 1 GHz (dB) | at least 0 | 4.39 | 4.05 | 3.13 | 4.44 | ac |
+| Static deviation over 600 mVppd (%) | at most 4 | 0.24 | 0.20 | 0.30 | 0.30 | dc |
+| Inactive-input feedthrough at 28 GHz (dB) | at most -30 | -46.4 | -45.6 | -44.6 | -46.7 | ac |
+| RLM at 56 GBd | at least 0.92 | 0.986 | 0.978 | 0.954 | 0.985 | pam4 |
+| RLM at 56 GBd, clock amplifier extracted too (signoff/clkamp.toml) | at least 0.92 | 0.986 | 0.978 | 0.953 | 0.985 | pam4 |
+| Symbol errors at 56 GBd | 0 | 0 | 0 | 0 | 0 | pam4 |
+| Offset after trim (mV) | at most 3 | 1.43 | 1.28 | 1.50 | 1.53 | trim |
+| Duty error after trim (% of the period) | at most 1 | 0.39 | 0.39 | 0.27 | 0.47 | trim |
+| Power while interleaving (mW) | at most 580 at tt | 409 |  |  |  | pam4 |
+| Largest Vce from power-up on (V) | at most 1.5 | 1.34 | 1.35 | 1.32 | 1.42 | pam4 |
+| Largest Vce, static and undriven states (V) | at most 1.5 | 1.40 | 1.44 | 1.37 | 1.42 | dc |
+| Emitter-follower peaking (dB) | at most 1 | 0.50 | 0.55 | 0.43 | 0.39 | ef |
+| Emitter-follower ripple after a step (mV) | at most 1 | 0.62 | 0.67 | 0.52 | 0.51 | ef |
+| RLM over 160 symbols at 56 GBd (project row) | at least 0.92 | 0.978 | 0.982 | 0.974 | 0.974 | pam4_160 |
+| Stretch: bandwidth (GHz) | at least 45 | 51.7 | 49.0 | 37.4, missed | 50.3 | ac |
+| Stretch: RLM at 64 GBd | at least 0.97 | 0.971 | 0.953, missed | 0.927, missed | 0.980 | pam4_64 |
+| Model against transistors, RLM difference | at most 0.02 | 0.0060 | 0.0055 | 0.0024 | 0.0033 | model |
+| Model against transistors, largest level difference (mV, project row) | at most 4 | 1.62 | 2.21 | 9.35, missed | 3.64 | model |
+| Model against transistors, inner eye difference (mV, project row) | at most 10 | 22.5, missed | 0.3 | 1.3 | 28.0, missed | model |
+| Model's gain at 1 GHz (dB, project row) | at least 0 | 4.37 | 4.13 | 3.18 | 4.31 | model_fit |
 
-The stretch RLM at 64 GBd, 0.981 at slow_hot at revision 7580256, is missed there now: 0.965 with the core extracted and 0.968 with the core's schematic (one pam4_64 run at slow_hot on revision beb3b3b), so the layout costs little of it. A stretch row gates nothing; the miss, three attempts at it and the timing runs are in the design notes, and the row is listed in signoff/pending. One variant of the third attempt, less bypass in the output driver, met it by 0.0002 in a single run and was not adopted, because it moves the settling at every corner. The crossed corners, the 200-seed offset record, the drift of trimmed parts over temperature and the phase window are in records/ and in the design notes.
+Both stretch rows are missed at slow_hot, and the RLM at 64 GBd at slow_cold too. The drawn output driver and input buffers cost bandwidth (48.5 GHz at slow_hot with the core alone drawn) and settling at the slow corners. A stretch row gates nothing, and both are measured, not tuned for, and listed in signoff/pending. The model's level and eye rows are listed there too, and so is the clock amplifier's place in the macro's benches: extracted, its emitter followers peak by up to 8.6 dB under supply excitation at tt. The design notes give the analysis, and the crossed corners, the offset, drift and phase records in records/ come from revisions with the core alone drawn.
 
 ## Ports
 
