@@ -90,7 +90,7 @@ check: test $(PROBES) $(LAYOUTS) $(EXTRACTED) $(MODEL)
 judge = { $(SIGNOFF) run signoff/$(1).toml -j $(2) > build/check/$(1).log 2>&1; echo $$? > build/check/$(1).status; \
 	echo; echo "signoff run signoff/$(1).toml -j $(2)"; cat build/check/$(1).log; }
 
-typ: $(PROBES) $(LAYOUTS)
+typ: $(PROBES) $(EXTRACTED)
 	$(SIGNOFF) sim signoff/lenmux.toml pam4 --corner tt -j 1 > build/typ.log 2>&1 || { tail -20 build/typ.log; exit 1; }
 	@echo "pam4 at tt (signoff sim signoff/lenmux.toml pam4 --corner tt)"
 	@$(TCLSH) tools/typ.tcl build/signoff/lenmux.sim.pam4/spec/pam4/tt
@@ -104,11 +104,11 @@ offsets: $(PROBES) $(EXTRACTED)
 drift: $(PROBES) $(EXTRACTED)
 	$(TCLSH) tools/records.tcl drift records/drift.txt $(or $(SAMPLES),20) $(JOBS)
 
-crossings: $(PROBES) $(LAYOUTS)
+crossings: $(PROBES) $(EXTRACTED)
 	$(TCLSH) tools/crossings.tcl records/crossings.txt $(JOBS)
 
 # the datasheet's curves from the transistors; the model's eye comes from make eye
-plots: $(PROBES) $(LAYOUTS)
+plots: $(PROBES) $(EXTRACTED)
 	command -v gnuplot > /dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
 	$(TCLSH) tools/plots.tcl datasheet
 
@@ -117,7 +117,7 @@ eye: $(PROBES) $(EXTRACTED) $(MODEL)
 	command -v gnuplot > /dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
 	$(TCLSH) tools/model_bench.tcl eye $(CORNER) $(TEMP) $(SEED)
 
-phase: $(PROBES) $(LAYOUTS)
+phase: $(PROBES) $(EXTRACTED)
 	$(TCLSH) tools/records.tcl phase records/phase.txt $(or $(STEPS),6) $(JOBS)
 
 clean:
