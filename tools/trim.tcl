@@ -414,7 +414,7 @@ proc trim::drawn_cells {path} {
     set text [read $channel]
     close $channel
     set cells {}
-    foreach table [lrange [regexp -all -inline -indices {\[\[cell\]\]} $text] 0 end] {
+    foreach table [regexp -all -inline -indices {\[\[cell\]\]} $text] {
         set rest [string range $text [lindex $table 1]+1 end]
         regexp {^(.*?)(\n\[|$)} $rest -> body
         if {[regexp {\nname\s*=\s*"([^"]+)"} $body -> name] && [regexp {\nlayout\s*=} $body]} {
@@ -444,12 +444,12 @@ proc trim::standalone {mode cornerName temp seed} {
     foreach path [lsort [glob -directory [file join $root cells] lenmux_*.spice]] {
         # each block that the macro's configuration takes from its layout, as
         # extracted, as signoff simulates it
-        set cell [file rootname [file tail $path]]
-        if {$cell in $drawn} {
-            set path [file join $root build extracted $cell.spice]
+        set name [file rootname [file tail $path]]
+        if {$name in $drawn} {
+            set path [file join $root build extracted $name.spice]
             if {![file readable $path]} {
                 close $channel
-                error "trim: no extracted $cell at $path (make extract)"
+                error "trim: no extracted $name at $path (make extract)"
             }
         }
         set cell [open $path r]
