@@ -110,7 +110,7 @@ proc plots::ac {png} {
     plots::write $data $blocks
     plots::draw ac.gp $png $data \
         "signoff sim $config ac --corner [join [lrange $corners 0 end-1] {, }] and [lindex $corners end],\
-        core extracted" $corners
+        core, driver and buffers extracted" $corners
 }
 
 # static transfer and its distance from the least-squares line over the
@@ -154,7 +154,7 @@ proc plots::dc {png} {
     }
     set data [file join $scratch dc.dat]
     plots::write $data [concat $transfers $deviations]
-    plots::draw dc.gp $png $data "signoff sim $config dc --corner tt, core extracted" \
+    plots::draw dc.gp $png $data "signoff sim $config dc --corner tt, core, driver and buffers extracted" \
         [expr {1000 * [tcl::mathfunc::min {*}$froms]}] [expr {1000 * [tcl::mathfunc::max {*}$tos]}] {*}$titles
 }
 
@@ -199,7 +199,7 @@ proc plots::pam4 {png} {
     set data [file join $scratch pam4.dat]
     plots::write $data [list $trace $centres]
     plots::draw wave.gp $png $data \
-        "signoff sim $config pam4 --corner tt, run 3, $symbols symbols a path, core extracted"
+        "signoff sim $config pam4 --corner tt, run 3, $symbols symbols a path, core, driver and buffers extracted"
 }
 
 # eye over two symbol periods: the waveform around every symbol centre, from
