@@ -321,6 +321,10 @@ Residual offset after trim, paths A and B (mV)                 1.00 and 1.03    
 Curves
 ------
 
+The curves below come from ``make plots`` on revision 7a006f5, whose
+benches equal those of CI, with the core, the output driver and the input
+buffers extracted.
+
 .. figure:: lenmux_ac.png
 
    Gain from the input pins to the loaded output at the four corners, both
@@ -339,7 +343,7 @@ Curves
 .. figure:: lenmux_eye_tt_27_1.png
 
    The model's eye over 8,192 symbols a path on the part of seed 1 trimmed at
-   tt and 27 C (``make eye CORNER=tt TEMP=27 SEED=1``, model).
+   tt and 27 C (EYE, model, with the core alone drawn).
 
 Layout
 ------
