@@ -63,13 +63,13 @@ The full iref must flow for at least 4 ns before VCC rises through 1.5 V and mus
 
 ## Use
 
-`make typ` runs the pam4 bench at the typical corner (48 symbols a path, about 4 minutes) and prints the four output levels, the RLM, the symbol errors, the inner eye and the supply power. `make trim CORNER=tt TEMP=27 SEED=1` runs production trim on the macro with the drawn blocks extracted and prints both codes and the residuals before and after trim.
+`make typ` runs the pam4 bench at the typical corner (48 symbols a path, about 4 minutes) and prints the four output levels, the RLM, the symbol errors, the inner eye and the supply power. `make trim CORNER=tt TEMP=27 SEED=1` runs production trim on the macro, with the blocks that the macro's configuration takes extracted (core, output driver and input buffers), and prints both codes and the residuals before and after trim.
 
 `make model` builds the real-number model (model/lenmux.sv and its testbench) with Verilator. `make eye CORNER=tt TEMP=27 SEED=1` trims the part of that mismatch seed at that corner and temperature, takes the model's parameters from block runs with the trimmed codes, runs a PRBS13 pattern of 8,192 symbols a path through the model, prints the eye heights, the middle eye's width and the RLM, and writes records/eye_CORNER_TEMP_SEED.txt and doc/lenmux_eye_CORNER_TEMP_SEED.png. `make plots` remakes the datasheet's curves from the transistors (gnuplot, which it installs if missing).
 
 `make layout` draws the four drawn blocks with Magic (build/layout/lenmux_core.gds, lenmux_outdrv.gds, lenmux_inbuf.gds and lenmux_clkamp.gds), `make extract` extracts them as signoff does, `make pex` runs each block extracted against its schematic at one corner (`CORNER=tt`) in the block's own configuration and prints bandwidth and feedthrough of both paths (the ac bench) or the RLM and inner eye (the clock amplifier's pam4 bench), and `make layout-png` remakes the pictures doc/lenmux_BLOCK_layout.png.
 
-The records under records/ come from longer targets, run outside CI: `make offsets SAMPLES=200` (untrimmed offsets over mismatch seeds), `make drift` (20 parts trimmed at 27 C with their codes held at -5 and 85 C), `make crossings` (the shortest benches at the crossed corners that the specification's ranges allow) and `make phase` (the clock-to-data phase window, stepped out until symbol errors appear on both sides, at most `STEPS=6` steps of 2.5 ps a side). `JOBS=N` runs the seeds, crossings or skews N at a time, one ngspice thread each.
+records/layout_builds.txt holds ten builds of the four layouts, two at a time in two clean clones. The other records under records/ come from longer targets, run outside CI: `make offsets SAMPLES=200` (untrimmed offsets over mismatch seeds), `make drift` (20 parts trimmed at 27 C with their codes held at -5 and 85 C), `make crossings` (the shortest benches at the crossed corners that the specification's ranges allow) and `make phase` (the clock-to-data phase window, stepped out until symbol errors appear on both sides, at most `STEPS=6` steps of 2.5 ps a side). `JOBS=N` runs the seeds, crossings or skews N at a time, one ngspice thread each.
 
 `make check` is the test command: it runs the tests of the project's measurement and search code (`make test`) and then `signoff run` on every configuration in signoff/: the macro's (signoff/lenmux.toml) on seven cores, beside the four drawn blocks' own (core, outdrv, inbuf, clkamp), which run one after another on the eighth. It prints every configuration's report and verdict and fails if any configuration fails. The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Verilator 5, Tcl 8.6 and the IHP SG13G2 PDK under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. Rows that are not met yet, and parts of the specification that are not built yet, are listed in signoff/pending.
 
