@@ -1073,4 +1073,5 @@ signoff/outdrv.toml          1       DRC 62 s, ac at four corners 3.1 min
 ============================ ======= ======================================
 
 The block configurations took about 28 minutes together on their core, so
-the two lanes end within about two minutes of each other.
+the two lanes end within about two minutes of each other. A .ci/run of
+revision 5e77891 gave the same figures in 27 min 49 s and 182 CPU-minutes.

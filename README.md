@@ -18,7 +18,7 @@ The datasheet, doc/datasheet.rst, gives the ports, operating conditions and char
 
 ## Results
 
-Every figure below is from the .ci/run of revision 5bb834a on a clean clone on 2026-12-21, worst case at each corner. That run took 27 min 46 s on 8 cores and ended with `signoff run signoff/lenmux.toml` SIGNOFF OPEN, only the model's level and eye rows open and all three planted faults caught, and with SIGNOFF PASS for signoff/core.toml, signoff/outdrv.toml, signoff/inbuf.toml and signoff/clkamp.toml, each with zero DRC errors, an LVS match and its locked rows at the four corners. In the macro's benches the selector core, the output driver and both input buffers are extracted from their layouts with their wiring capacitance (457, 987 and 428 fF; wire resistance is not extracted), and the clock amplifier, the bias and the trim DACs are schematics. The row marked signoff/clkamp.toml is the pam4 bench of the clock amplifier's own configuration, which takes all four drawn blocks extracted (the amplifier's wiring is 1,852 fF). Trim rows are the worst of five fixed mismatch seeds. The corners are in the locked limits: tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -5 C), slow_hot (ss, 3.135 V, 85 C) and fast_hot (ff, 3.465 V, 85 C).
+Every figure below is from the .ci/run of revision 5bb834a on a clean clone on 2026-12-21, worst case at each corner. That run took 27 min 46 s on 8 cores and ended with `signoff run signoff/lenmux.toml` SIGNOFF OPEN, only the model's level and eye rows open and all three planted faults caught, and with SIGNOFF PASS for signoff/core.toml, signoff/outdrv.toml, signoff/inbuf.toml and signoff/clkamp.toml, each with zero DRC errors, an LVS match and its locked rows at the four corners. In the macro's benches the selector core, the output driver and both input buffers are extracted from their layouts with their wiring capacitance (457, 987 and 428 fF; wire resistance is not extracted), and the clock amplifier, the bias and the trim DACs are schematics. The row marked signoff/clkamp.toml is the pam4 bench of the clock amplifier's own configuration, which takes all four drawn blocks extracted (the amplifier's wiring is 1,852 fF). Trim rows are the worst of five fixed mismatch seeds. A .ci/run of revision 5e77891 on a clean clone, after commits that changed only documents, plot titles and make targets outside the check, gave the same verdicts and the same figures in 27 min 49 s. The corners are in the locked limits: tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -5 C), slow_hot (ss, 3.135 V, 85 C) and fast_hot (ff, 3.465 V, 85 C).
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Bench |
 |---|---|---|---|---|---|---|
