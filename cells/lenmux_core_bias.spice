@@ -2,16 +2,15 @@
 
 * input mirror
 * short channels keep the gate area small enough for the 100 ua from the pin, and the
-* diode is 1.6 % wide to offset the higher vds of the outputs. xc_start pulls ib down
-* while vcc ramps, which turns the tails on before the data inputs reach their level.
-* without it the tails see up to 1.6 V at fast_hot during a 0.2 ns supply ramp. at
-* 8 um it overdrove the tails to twice their current for a nanosecond, and the core
-* output drop put 1.40 V on the output followers at slow_cold.
+* diode is 1.6 % wide to offset the higher vds of the outputs. the tails must be on
+* when a 0.2 ns supply ramp ends, because the data inputs are then at their level, so
+* xc_tail_ref ties tail_bias to vcc and the ramp lifts it. xc_start pulls ib down to
+* hold it there; larger, it overdrives the tails for a nanosecond after the ramp.
 xm_bias_in ib ib vcc vcc sg13_hv_pmos w=10.16u l=0.5u ng=1 as=3.4544p ad=3.4544p ps=21u pd=21u
-xc_start ib vee cap_cmim w=7u l=7u
+xc_start ib vee cap_cmim w=5u l=5u
 xm_bias_tail tail_bias ib vcc vcc sg13_hv_pmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
 xm_bias_gate casc_gate ib vcc vcc sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xc_tail_ref tail_bias vee cap_cmim w=5u l=5u ; small, so tail_bias keeps pace with the supply ramp
+xc_tail_ref tail_bias vcc cap_cmim w=5u l=5u
 
 * nmos cascode gate
 * the gate sits two V_BE and 0.5 V above vee, because a gate referred to vcc moves

@@ -1,23 +1,26 @@
 .subckt lenmux_inbuf vcc vee in_p in_n out_p out_n ib
 
 * local reference
-* xc_start pulls ib down while vcc ramps. the follower sources, and with them the level
-* shift that holds the core tails under 1.5 V, are then on by the end of a fast ramp.
+* the pmos mirror conducts only late in a fast supply ramp. xm_kick passes xc_kick's
+* charge into ref while vcc rises and blocks it while vcc falls, so the sources are
+* nearly on when a 0.2 ns ramp ends, and ref is not pulled down at power-down, which
+* would leave the gate-bias sink off under a high gcas. xr_kick gives the kick node its
+* dc level and empties it between ramps. xc_start pulls ib down during the ramp; at
+* 4 um it overdrives the sources by a third for a nanosecond after it.
 xm_diode_ib ib ib vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=12p ad=6p ps=22.4u pd=1.2u
-xc_start ib vee cap_cmim w=4u l=4u
+xc_start ib vee cap_cmim w=2u l=2u
 xm_mirror_ref ref ib vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=18p ad=12p ps=24.4u pd=4.8u
 xq_ref ref ref ref_e vee npn13G2 Nx=1
 xr_ref ref_e vee vee rppd w=2u l=17.85u b=0
-* xc_kick_ref lifts ref with a fast supply ramp, so that its sinks conduct before
-* gcas has risen. without it they see up to 1.42 V at slow_cold. it must stay this
-* small, because it also drops ref at power-down while gcas lags, and four times
-* the area takes the sinks to nearly 1.5 V at fast_hot.
-xc_kick_ref ref vcc cap_cmim w=2u l=2u
+xc_kick vcc kick cap_cmim w=10u l=10u
+xm_kick kick kick ref vee sg13_hv_nmos w=10u l=0.45u ng=2 as=6p ad=3p ps=12.4u pd=1.2u
+xr_kick kick vee vee rppd w=0.5u l=20u b=0 ; 10 kohm, 1.5 ns with xc_kick
 
 * cascode gate
-* gcas has no cap beyond the cascode gates, so it follows its sink within a few hundred
-* ps of the supply ramp
+* xc_gcas keeps gcas its drop below vcc through a fast ramp, where xr_gcas alone
+* charges the cascode gates too slowly to let the sources conduct
 xr_gcas vcc gcas vee rppd w=1u l=7.98u b=0 ; 0.4 V, so the sources keep 0.5 V at slow_cold
+xc_gcas vcc gcas cap_cmim w=8u l=8u
 xm_diode_gcas gcas gcas gcas_m vee sg13_hv_nmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
 xq_gcas gcas_m ref gcas_e vee npn13G2 Nx=1
 xr_gcas_e gcas_e vee vee rppd w=2u l=17.85u b=0

@@ -7,6 +7,7 @@ read_kit
 pcell npn13G2_nx2 npn13G2 Nx=2
 pcell nmos_w40_ng8 nmosHV w=40u l=0.45u ng=8
 pcell nmos_w2_ng1 nmosHV w=2u l=0.45u ng=1
+pcell nmos_w10_ng2 nmosHV w=10u l=0.45u ng=2
 pcell pmos_w20_ng2 pmosHV w=20u l=1u ng=2
 pcell pmos_w40_ng4 pmosHV w=40u l=1u ng=4
 
@@ -19,11 +20,13 @@ set r_sink [resistor 2 17.85]
 set r_gcas [resistor 1 7.98]
 set r_tap [resistor 1 7.42]
 set r_tap_ctr [resistor 1 3.58]
+set r_kick [resistor 0.5 20]
 set c_shift [capacitor 43 43]
 set c_ctr [capacitor 20 20]
 set c_tap [capacitor 10 10]
-set c_start [capacitor 4 4]
-set c_kick [capacitor 2 2]
+set c_start [capacitor 2 2]
+set c_kick [capacitor 10 10]
+set c_gcas [capacitor 8 8]
 
 load lenmux_inbuf
 box values 0 0 0 0
@@ -357,19 +360,55 @@ foreach centre [list [lindex $mirror 1] [lindex $mirror 3]] {
     rect m2 [expr {$centre - 0.3}] -86.4 [expr {$centre + 0.3}] $pmos_y
 }
 
-# supply kick on ref: bottom plate to vcc, top plate down to the ref line
-place $c_kick 60.0 -77.0 0
-rect m5 55.5 -76.5 58.6 -68.6
-rect m2 58.9 -87.0 61.1 -85.2
-stack 2 6 59.2 -86.8 60.8 -85.4
-rect m6 58.9 -87.3 61.1 -76.2
+# supply kick on ref
+# the nmos diode between the strap and the mirror: sources down to the ref line, drain
+# and gate bar up to the kick landing, which carries the bleed resistor below and the
+# kick capacitor's bottom plate above
+set kick_x0 57.0
+set kick_y -78.5
+place nmos_w10_ng2 $kick_x0 $kick_y 0
+set kick_strips [strips $kick_x0 $kick_y 2 $mos_pitch 5.0]
+foreach centre [list [lindex $kick_strips 0] [lindex $kick_strips 2]] {
+    rect m2 [expr {$centre - 0.3}] -86.4 [expr {$centre + 0.3}] $kick_y
+}
+gate_bar [expr {$kick_x0 + 0.34}] [expr {$kick_x0 + 1.62}] [expr {$kick_y + 5.0}] 1
+rect m1 [expr {$kick_x0 + 0.78}] [expr {$kick_y + 4.9}] [expr {$kick_x0 + 1.18}] [expr {$kick_y + 5.9}]
+rect m1 [expr {$kick_x0 + 1.62}] -73.2 61.4 -72.6
+rect m1 60.2 -73.2 61.4 -71.8
+stack 1 5 60.4 -73.0 61.2 -72.0
+rect m5 60.33 -72.07 61.9 -62.0
+net_label kick m5 60.4 -68.0 61.2 -67.0
+
+resistor_at $r_kick 60.8 -85.0 0
+rect m1 60.55 -74.9 61.05 -73.2
+rect m2 60.5 -75.2 61.1 -74.5
+rect m2 60.4 -102.0 61.2 -95.1
+
+# substrate tap for the diode's latch-up distance
+ptap 62.0 -91.0 64.0 -89.6
+rect m1 62.5 -102.0 63.5 -91.0
+
+place $c_kick 67.0 -57.0 0
+
+# cascode gate capacitor, its bottom plate back to the gate resistor's lower head on
+# metal4, clear of the bypass capacitor's plate
+place $c_gcas 67.0 -46.0 0
+rect m1 44.475 -73.3 46.3 -72.7
+stack 1 4 45.4 -73.25 46.2 -72.75
+rect m4 45.33 -73.32 47.8 -72.5
+rect m4 47.0 -73.32 47.8 -46.7
+rect m4 47.0 -47.5 63.47 -46.7
+stack 4 5 62.6 -47.4 63.4 -46.8
+
+# both capacitors' top plates to the vcc spine
+rect m6 $spine_right -61.5 66.0 -42.5
 
 # start-up capacitor from ib to vee
 rect m1 72.5 -85.5 76.5 -82.9
 stack 1 6 74.3 -85.3 76.2 -83.1
 place $c_start 75.5 -92.0 0
-rect m6 73.8 -93.0 76.7 -82.6
-rect m5 73.0 -105.7 78.0 -94.0
+rect m6 74.3 -92.6 76.7 -82.6
+rect m5 73.0 -105.7 78.0 -92.8
 stack 2 5 73.3 -105.8 77.7 -102.2
 pin ib m1 72.5 -85.5 73.5 -84.5
 
