@@ -202,9 +202,10 @@ Peaking under supply excitation after the core grew
 Sinks late at power-up after more degeneration
    With more emitter degeneration the cascode gates rose before their sinks
    conducted and put 1.46 V on the output follower sources at slow_cold
-   power-up. A 2 by 2 um capacitor from each reference to vcc lifts it
+   power-up. A 2 by 2 um capacitor from each reference to vcc lifted it
    during the ramp (a 4 um one dropped it at power-down and gave 1.497 V at
-   fast_hot).
+   fast_hot). The output driver keeps it; the input buffer's reference now
+   has a one-way kick (section Power-up).
 
 Power-up
 --------
@@ -242,6 +243,55 @@ Duty trim gate capacitor
    duty DAC bits; tied to vee it held the trim nodes low for tens of ns. It
    was removed.
 
+Split tails at 1.51 V with slow transistors at 3.465 V
+   The locked corners pair slow transistors with 3.135 V. At 3.465 V and
+   85 C (passives and HBTs wcs) the pam4 bench put 1.508 V on the core's
+   split-tail HBTs at the end of the 0.2 ns supply ramp (signoff sim of
+   revision 186212b, power-up run). The tail reference, decoupled to vee,
+   stood at 0.88 V against 1.07 V settled, so the tails barely conducted,
+   while the data bases rode 0.24 V high because the input buffer's
+   follower sources were still off. The buffer's PMOS mirror conducts only
+   in the last third of the ramp and charges its reference node over about
+   a nanosecond, and its cascode gate lags vcc through 2.3 kohm: with the
+   reference kicked alone, the sources were still saturated under a gate
+   of 1.4 V when the ramp ended.
+
+   The tail reference's capacitor now goes to vcc, which lifts tail_bias
+   with the ramp, and the core bias's start-up capacitor is 5 um instead of
+   7 um, which would then drive the tails to twice their current for a
+   nanosecond at -5 C. In the input buffer a 10 um capacitor kicks the
+   reference through an NMOS diode, which passes charge while vcc rises and
+   blocks it while vcc falls, a 10 kohm rppd bleeds the kick node to vee,
+   an 8 um capacitor holds the cascode gate to vcc, and the start-up
+   capacitor is 2 um instead of 4 um, which overdrove the sources by a
+   third after the ramp. When the ramp ends at 3.465 V and 85 C the tail
+   reference stands at 1.11 V and the follower sources carry 81 % of their
+   current.
+
+   Tried first, each in the power-up run alone: removing the tail
+   reference's capacitor (1.38 V), a larger core start-up capacitor (1.42 V
+   at 8 um, with the tails at twice their current), larger buffer start-up
+   capacitors up to 12 um (the mirror is still off during most of the
+   ramp), and a plain kick capacitor from vcc to the buffer's reference,
+   which drops the reference at power-down and put 1.47 V (4 um) to 1.54 V
+   (8 um) on the gate-bias sink at fast_hot. The NMOS diode without the
+   bleed left its node without a dc path, and the supply bench's operating
+   point failed at slow_cold.
+
+   The largest Vce of the power-up run (revision 8a7e17e) is 1.25 V at
+   3.465 V and 85 C and 1.34 V at -5 C, and 1.29, 1.33, 1.24 and 1.35 V at
+   tt, slow_cold, slow_hot and fast_hot (1.34, 1.35, 1.32 and 1.42 V
+   before), the fast_hot figure now at power-down on the output driver's
+   gate-bias sink, which did not change. The emitter followers' peaking
+   under supply excitation fell from 0.55 to 0.47 dB at slow_cold (ef
+   bench). The project row vce_slow_top holds the pam4 bench's figure at
+   3.465 V at slow_hot and slow_cold: 1.247 and 1.336 V (signoff sim of
+   revision 8a7e17e). With the smaller start-up capacitor the buffer's ib
+   node follows vcc further below vee when the supply falls to zero, and
+   the bias block's mirror for it then reads 0.83 V of forward
+   base-collector voltage (0.78 V before) at slow_hot and 3.465 V, with
+   the die unpowered.
+
 Core bias
 ---------
 
@@ -259,9 +309,10 @@ Tail reference overshoot at power-up
    Without it the reference overshot to 1.49 V at slow_cold (1.15 V
    settled), the tails ran at about twice their current for a nanosecond,
    and the core's output drop put 1.40 V on the output followers. The
-   start-up capacitor is 7 um instead of 8 um, which gives 1.34 V at
-   slow_cold and 1.32 V at tt. At 6 um the tails are late at fast_hot and
-   reach 1.35 V.
+   start-up capacitor became 7 um instead of 8 um, which gave 1.34 V at
+   slow_cold and 1.32 V at tt (at 6 um the tails were late at fast_hot and
+   reached 1.35 V). With the tail reference decoupled to vcc it is 5 um
+   (section Power-up).
 
 Testbenches
 -----------

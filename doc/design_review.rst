@@ -9,9 +9,9 @@ run in its last column. A second review of the plan added cases S1 to S3,
 a review of the drawn core and the model added D1 to D5, and a review of
 the built macro at revision cbbb6bf added C1 to C6. A third review, of the
 drawn signal and clock paths, the held trim, the model and the release,
-added L1 to L8. P1 to P3 are repairs found in use of revision bf52462, and
-E1 to E4 are layout results of the drawn blocks that moved a row or the
-check's time.
+added L1 to L8. P1 to P3 are repairs found in use of revision bf52462 and
+P4 one of revision 186212b, and E1 to E4 are layout results of the drawn
+blocks that moved a row or the check's time.
 
 .. list-table::
    :header-rows: 1
@@ -329,6 +329,13 @@ check's time.
      - ``make typ`` reads the pam4 run's own logs and prints the four
        levels, the RLM, the symbol errors, the inner eye and the power.
      - tests/typ.test; ``make typ``.
+   * - P4
+     - serious
+     - Slow transistors at 3.465 V, 85 C: split tails at 1.51 V as the
+       supply ramp ends, tail reference and buffer sinks still off.
+     - Tail reference decoupled to vcc; buffer reference kicked by an nmos
+       diode.
+     - Row vce_slow_top.
    * - E1
      - moderate
      - The first drawn input buffer put 13.8 fF between ef_p and ef_n, which
