@@ -164,21 +164,21 @@ Port, frequency              tt     slow   slow   fast   Min    Source
 Data input, 1 GHz (dB)       42.4   27.8   28.4   27.6   27.6   extraction
 Data input, 28 GHz (dB)      10.7   9.2    8.7    12.1   8.7    extraction
 Data input, 40 GHz (dB)      6.5    5.3    5.1    7.7    5.1    extraction
-Clock input, 1 GHz (dB)      47.6   27.5   27.2   27.2   27.2   extraction
-Clock input, 28 GHz (dB)     18.4   16.7   16.3   19.1   16.3   extraction
-Clock input, 40 GHz (dB)     15.0   13.6   13.3   16.0   13.3   extraction
+Clock input, 1 GHz (dB)      47.6   27.5   27.2   27.2   27.2   clock amplifier's schematic
+Clock input, 28 GHz (dB)     18.4   16.7   16.3   19.1   16.3   clock amplifier's schematic
+Clock input, 40 GHz (dB)     15.0   13.6   13.3   16.0   13.3   clock amplifier's schematic
 Output, 1 GHz (dB)           42.0   27.0   26.0   26.7   26.0   extraction
 Output, 28 GHz (dB)          13.3   12.2   11.7   13.9   11.7   extraction
 Output, 40 GHz (dB)          10.1   9.1    8.8    10.9   8.8    extraction
 ============================ ====== ====== ====== ====== ====== ======
 
-The 30 fF load capacitors are outside the output port. The terminations
+The drawn clock amplifier's return loss at 28 and 40 GHz is lower than
+these figures. The 30 fF load capacitors are outside the output port. The terminations
 are rppd, whose sheet resistance moves with the resistor corner, which sets
 the return loss at 1 GHz. The data inputs lost 4.5 dB at 28 GHz and at
 40 GHz at tt against the buffer's schematic (15.2 and 10.9 dB on revision
 5357b62), where the drawn buffer adds 13 to 14 fF of wiring a side on in_p
-and in_n beside the pad wire's estimate. The clock input takes the clock
-amplifier's schematic, as in CI.
+and in_n beside the pad wire's estimate.
 
 Supply rejection
 ----------------
@@ -243,12 +243,22 @@ Duty error after trim, 5 seeds at each corner (% of the period) 0.00 to 0.47    
 Codes at 0 or 31 after trim, 20 trims                           none                   extraction CI
 =============================================================== ====================== ========== ===================
 
+Duty error is the distance from 50 % of path A's selection duty, read from
+the output's crossings of the level midway between its two levels in both
+duty runs: A's window is the high state with the inputs straight and the
+low state with them swapped. The output's own pulse duty in one run also
+holds the narrowing from the glitch at each clock edge
+(output_pulse_error_pct of the trim), and is not the duty error.
+
 With the codes of a trim at 27 C and 3.3 V held, 20 parts (``make drift``,
 records/drift.txt, with the core alone drawn) stay within 3 mV of offset and 1 % of duty error at
 -5 and 85 C and at 3.135 and 3.465 V, except one: seed 5 reads 3.25 mV on
 path B at 85 C, because the offset DAC's low bits gain up to 2.2 % on its
-upper bits from 27 to 85 C. The largest duty error of the 20 parts over
-those conditions is 0.85 % of the period.
+upper bits from 27 to 85 C. The record holds typical parts with the core
+alone drawn. With all four blocks drawn, a fast part trimmed at 27 C and
+3.3 V exceeds the 3 mV offset limit by more than seed 5 does, with its
+codes held at fast_hot. The largest duty error of the 20 parts over those
+conditions is 0.85 % of the period.
 
 Phase window
 ------------
