@@ -44,14 +44,14 @@ corner. The runs are named as follows.
 Run       Command
 ========= =====================================================================
 CI        ``signoff run signoff/lenmux.toml`` in the .ci/run of revision
-          5bb834a on a clean clone: core, output driver and input buffers
+          b4ed18f on a clean clone: core, output driver and input buffers
           extracted, clock amplifier schematic
 CLK       ``signoff run signoff/clkamp.toml`` in the same .ci/run: all four
           drawn blocks extracted
-SIM       ``signoff sim signoff/lenmux.toml BENCH --corner C -j 1`` on
-          revision 5bb834a, at each of the four corners, as in CI (signoff
-          runs the ports, supply and noise benches only here, since no row
-          uses them)
+SIM       ``signoff sim signoff/lenmux.toml BENCH -j 4`` on revision
+          8a7e17e, whose circuits and benches equal CI's, at each of the
+          four corners, as in CI (signoff runs the ports, supply and noise
+          benches only here, since no row uses them)
 EYE       ``make eye CORNER=tt TEMP=27 SEED=1`` on revision 5357b62, with
           the core alone extracted
 PHASE     ``make phase``, records/phase.txt, on revision 98d0e2f with the
@@ -107,8 +107,12 @@ Trim codes                  0 or VCC on each bit
 The full iref must flow for at least 4 ns before VCC rises through 1.5 V,
 and must keep flowing until VCC has fallen below 1.5 V, because every level
 inside the macro is set by mirrored currents. The pam4 bench ramps iref up,
-then VCC up, VCC down and iref down, and the largest collector-emitter
-voltage over that run and the patterns that follow is 1.43 V (fast_hot, CI).
+then VCC up in 0.2 ns, VCC down and iref down, and the largest
+collector-emitter voltage over that run and the patterns that follow is
+1.35 V (fast_hot, CI). With slow transistors at 3.465 V it is 1.34 V at
+-5 C and 1.25 V at 85 C (CI). Ramps of 0.1 ns up and down gave at most
+1.39 V at tt, at fast_hot and with slow transistors at 3.465 V at both
+temperatures (the pam4 bench's power-up run alone, revision 8a7e17e).
 
 Characteristics
 ---------------
@@ -128,18 +132,22 @@ Inactive-input feedthrough at 28 GHz (dB)        -47.2 -46.4 -44.6 at most -30  
 Static deviation over 600 mVppd (%)              0.20  0.24  0.30  at most 4         extraction CI
 Output swing at full scale, outer levels (mVppd) 559   652   653                     extraction CI
 RLM at 56 GBd, 48 symbols a path                 0.954 0.986 0.986 at least 0.92     extraction CI
-RLM at 56 GBd, clock amplifier extracted too     0.953 0.986 0.986 at least 0.92     extraction CLK
+RLM at 56 GBd, clock amplifier extracted too     0.954 0.986 0.986 at least 0.92     extraction CLK
 RLM at 56 GBd, 160 symbols a path                0.974 0.978 0.982 at least 0.92     extraction CI
 RLM at 64 GBd (stretch)                          0.927 0.971 0.980 at least 0.97     extraction CI
-Inner eye height, 48 symbols a path (mV)         134   188   189                     extraction CI
+Inner eye height, 48 symbols a path (mV)         135   188   189                     extraction CI
 Data delay, pins to output (ps)                  12.6  13.2  17.3                    extraction CI
-Clock delay, clock pins to output (ps)           22.6  25.2  32.5                    extraction CI
-Clock-edge glitch, inputs at one level (mVpp)    15.5  17.3  19.9                    extraction CI
+Clock delay, clock pins to output (ps)           27.5  30.6  39.6                    extraction CLK
+Clock-edge glitch, inputs at one level (mVpp)    14.6  18.5  19.9                    extraction CLK
 Supply power while interleaving (mW)             358   409   440   at most 580 at tt extraction CI
-Largest Vce from power-up on (V)                 1.32  1.34  1.42  at most 1.5       extraction CI
-Emitter-follower peaking (dB)                    0.39  0.50  0.55  at most 1         extraction CI
+Largest Vce from power-up on (V)                 1.24  1.29  1.35  at most 1.5       extraction CI
+Emitter-follower peaking (dB)                    0.31  0.42  0.47  at most 1         extraction CI
 ================================================ ===== ===== ===== ================= ========== ===
 
+The clock delay and the glitch come from the pam4 bench of the clock
+amplifier's own configuration, which takes the drawn amplifier. At
+slow_hot the clock delay is longer than the 35.7 ps clock period, and the
+bench reads it less one period (3.8 ps), so the table adds the period.
 The stretch bandwidth of 45 GHz is missed at slow_hot and the stretch RLM
 of 0.97 at 64 GBd at slow_cold and slow_hot, and both are listed in
 signoff/pending. The output swing at full scale is set by the gain, so the port's nominal
@@ -163,7 +171,7 @@ Port, frequency              tt     slow   slow   fast   Min    Source
 ============================ ====== ====== ====== ====== ====== ======
 Data input, 1 GHz (dB)       42.4   27.8   28.4   27.6   27.6   extraction
 Data input, 28 GHz (dB)      10.7   9.2    8.7    12.1   8.7    extraction
-Data input, 40 GHz (dB)      6.5    5.3    5.1    7.7    5.1    extraction
+Data input, 40 GHz (dB)      6.4    5.3    5.1    7.7    5.1    extraction
 Clock input, 1 GHz (dB)      47.6   27.5   27.2   27.2   27.2   clock amplifier's schematic
 Clock input, 28 GHz (dB)     18.4   16.7   16.3   19.1   16.3   clock amplifier's schematic
 Clock input, 40 GHz (dB)     15.0   13.6   13.3   16.0   13.3   clock amplifier's schematic
@@ -185,17 +193,17 @@ Supply rejection
 
 Differential output per volt of ripple on VCC, from an ac run of the supply
 bench from 10 MHz to 50 GHz with the clock static each way (SIM, bench
-supply). The worst point lies between 28 and 41 GHz. The design notes
+supply). The worst point lies between 28 and 42 GHz. The design notes
 (section Model, entry Supply rejection) analyse the rejection with the core
 alone drawn, where the worst point lay at the top of the sweep.
 
 =========== ========== ========== ========== ===================== ==========
 Corner      100 MHz    1 GHz      10 GHz     Worst                 Source
 =========== ========== ========== ========== ===================== ==========
-tt          -55.4 dB   -47.4 dB   -39.3 dB   -33.4 dB near 39 GHz  extraction
-slow_cold   -54.8 dB   -46.9 dB   -39.0 dB   -32.9 dB near 36 GHz  extraction
-slow_hot    -55.8 dB   -48.1 dB   -40.3 dB   -37.0 dB near 29 GHz  extraction
-fast_hot    -56.5 dB   -48.4 dB   -39.9 dB   -35.2 dB near 40 GHz  extraction
+tt          -55.5 dB   -47.6 dB   -39.6 dB   -33.7 dB near 41 GHz  extraction
+slow_cold   -54.9 dB   -47.1 dB   -39.3 dB   -33.4 dB near 37 GHz  extraction
+slow_hot    -55.9 dB   -48.3 dB   -40.6 dB   -37.2 dB near 30 GHz  extraction
+fast_hot    -56.6 dB   -48.5 dB   -40.1 dB   -35.3 dB near 42 GHz  extraction
 =========== ========== ========== ========== ===================== ==========
 
 Output noise
@@ -214,7 +222,7 @@ Parameter                                            Min    Typ    Max    Source
 Output noise density at 1 GHz (nV/sqrt(Hz))          8.42   9.04   9.80   extraction
 Output noise density at 28 GHz (nV/sqrt(Hz))         6.96   7.45   7.55   extraction
 Output noise, 10 MHz to 40 GHz (uV rms)              1436   1484   1528   extraction
-Input-referred noise density at 1 GHz (nV/sqrt(Hz))  5.28   5.46   6.25   extraction
+Input-referred noise density at 1 GHz (nV/sqrt(Hz))  5.28   5.45   6.25   extraction
 Input-referred noise, 10 MHz to 40 GHz (uV rms)      876    889    1073   extraction
 ==================================================== ====== ====== ====== ==========
 
@@ -238,8 +246,8 @@ Offset range at the output, codes 0 and 31 against 16 (mV, tt)  -53.3 and +50.0 
 Offset step at the output (mV a code, tt)                       about 3.3              extraction RANGE
 Path A selection duty at duty codes 0, 16 and 31 (%, tt)        44.66, 49.96 and 55.05 extraction RANGE
 Untrimmed output offset, sigma over 200 seeds (mV, tt)          14.0 and 13.8          extraction records/offsets.txt
-Residual offset after trim, 5 seeds at each corner (mV)         0.09 to 1.53           extraction CI
-Duty error after trim, 5 seeds at each corner (% of the period) 0.00 to 0.47           extraction CI
+Residual offset after trim, 5 seeds at each corner (mV)         0.01 to 1.61           extraction CI
+Duty error after trim, 5 seeds at each corner (% of the period) 0.00 to 0.33           extraction CI
 Codes at 0 or 31 after trim, 20 trims                           none                   extraction CI
 =============================================================== ====================== ========== ===================
 
@@ -292,16 +300,16 @@ Figure                                 tt         slow_cold  slow_hot   fast_hot
 Gain at 1 GHz, pins to load (dB)       4.37       4.13       3.18       4.31       at least 0   model
 RLM over the pam4 pattern, model       0.980      0.972      0.951      0.982                   model
 RLM over the pam4 pattern, transistors 0.986      0.977      0.953      0.985                   extraction
-RLM difference                         0.0060     0.0055     0.0024     0.0033     at most 0.02 model
-Largest mean-level difference (mV)     1.62       2.21       9.35       3.64       at most 4    model
-Inner eye, model (mV)                  206.9      184.0      120.2      200.2                   model
-Inner eye, transistors (mV)            184.4      183.7      121.5      172.2                   extraction
-Inner eye difference (mV)              22.5       0.3        1.3        28.0       at most 10   model
+RLM difference                         0.0059     0.0054     0.0024     0.0032     at most 0.02 model
+Largest mean-level difference (mV)     2.13       2.14       9.35       3.84       at most 4    model
+Inner eye, model (mV)                  207.1      183.9      120.2      199.8                   model
+Inner eye, transistors (mV)            184.4      183.7      121.6      172.3                   extraction
+Inner eye difference (mV)              22.7       0.1        1.4        27.6       at most 10   model
 Path pole (GHz) and q                  46.6, 0.95 42.7, 0.97 37.2, 0.92 49.6, 0.91              model
 Path zero (GHz)                        none       none       none       none                    model
 Driver pole (GHz) and q                67.4, 0.66 60.4, 0.68 51.9, 0.62 73.5, 0.61              model
-Selector edge, 10 to 90 % (ps)         2.7        4.6        6.3        1.6                     model
-Glitch at each edge (% of the level)   6.7        6.6        5.7        6.7                     model
+Selector edge, 10 to 90 % (ps)         2.6        4.7        6.3        1.4                     model
+Glitch at each edge (% of the level)   6.7        6.5        5.6        6.7                     model
 Self-heating tail (% of a step, ns)    3.4, 14.1  2.9, 14.3  2.1, 15.1  3.6, 14.1               model
 ====================================== ========== ========== ========== ========== ============ ==========
 

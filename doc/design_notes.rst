@@ -290,7 +290,18 @@ Split tails at 1.51 V with slow transistors at 3.465 V
    node follows vcc further below vee when the supply falls to zero, and
    the bias block's mirror for it then reads 0.83 V of forward
    base-collector voltage (0.78 V before) at slow_hot and 3.465 V, with
-   the die unpowered.
+   the die unpowered. Ramps of 0.1 ns up and down, which put 1.61 V on the
+   split tails before, gave at most 1.39 V at tt, at fast_hot and with slow
+   transistors at 3.465 V at -5 and 85 C (power-up run alone).
+
+   The model bench's level difference at tt moved from 1.39 to 2.13 mV
+   (``signoff sim`` of the model bench at tt on revisions 186212b and
+   8a7e17e side by side, 12.3 and 12.5 minutes). The transistors' levels
+   moved by at most 0.2 mV and the selector transient that the model fits
+   by at most 0.6 mV, but the fitted selector edge moved from 2.97 to
+   2.60 ps. The listed misses kept their figures within 2 % (CI of revision
+   b4ed18f: levels 9.35 mV at slow_hot, inner eye 22.7 and 27.6 mV at tt
+   and fast_hot).
 
 Core bias
 ---------
@@ -1126,3 +1137,14 @@ signoff/outdrv.toml          1       DRC 62 s, ac at four corners 3.1 min
 The block configurations took about 28 minutes together on their core, so
 the two lanes end within about two minutes of each other. A .ci/run of
 revision 5e77891 gave the same figures in 27 min 49 s and 182 CPU-minutes.
+
+The .ci/run of revision b4ed18f, with the project row vce_slow_top (two
+more pam4 runs of about 3 minutes each), took 34 min 37 s and 222
+CPU-minutes on a clean clone with an empty HOME (8 cores, no other run):
+the macro's spec check 26.8 minutes and its three faults 5.2 minutes, over
+the 30 minutes that CI aims at. Its runs took no longer than before one by
+one (pam4 at tt 2.7 minutes, a trim 1.7 to 2.8 minutes a seed, the model
+bench 13.6 to 14.8 minutes a corner), and the model bench at tt took 12.3
+and 12.5 minutes on revisions 186212b and 8a7e17e side by side, so the
+power-up repair costs no simulation time. The rest of the difference from
+the run of revision 5bb834a was not traced.

@@ -18,7 +18,7 @@ The datasheet, doc/datasheet.rst, gives the ports, operating conditions and char
 
 ## Results
 
-Every figure below is from the .ci/run of revision 5bb834a on a clean clone on 2026-12-21, worst case at each corner. That run took 27 min 46 s on 8 cores and ended with `signoff run signoff/lenmux.toml` SIGNOFF OPEN, only the model's level and eye rows open and all three planted faults caught, and with SIGNOFF PASS for signoff/core.toml, signoff/outdrv.toml, signoff/inbuf.toml and signoff/clkamp.toml, each with zero DRC errors, an LVS match and its locked rows at the four corners. In the macro's benches the selector core, the output driver and both input buffers are extracted from their layouts with their wiring capacitance (457, 987 and 428 fF; wire resistance is not extracted), and the clock amplifier, the bias and the trim DACs are schematics. The row marked signoff/clkamp.toml is the pam4 bench of the clock amplifier's own configuration, which takes all four drawn blocks extracted (the amplifier's wiring is 1,852 fF). Trim rows are the worst of five fixed mismatch seeds. A .ci/run of revision 5e77891 on a clean clone, after commits that changed only documents, plot titles and make targets outside the check, gave the same verdicts and the same figures in 27 min 49 s. The corners are in the locked limits: tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -5 C), slow_hot (ss, 3.135 V, 85 C) and fast_hot (ff, 3.465 V, 85 C).
+Every figure below is from the .ci/run of revision b4ed18f on a clean clone on 2026-12-21, worst case at each corner. That run took 34 min 37 s and 222 CPU-minutes on 8 cores and ended with `signoff run signoff/lenmux.toml` SIGNOFF OPEN, only the model's level and eye rows open and all three planted faults caught, and with SIGNOFF PASS for signoff/core.toml, signoff/outdrv.toml, signoff/inbuf.toml and signoff/clkamp.toml, each with zero DRC errors, an LVS match and its locked rows at the four corners. In the macro's benches the selector core, the output driver and both input buffers are extracted from their layouts with their wiring capacitance (457, 987 and 447 fF; wire resistance is not extracted), and the clock amplifier, the bias and the trim DACs are schematics. The row marked signoff/clkamp.toml is the pam4 bench of the clock amplifier's own configuration, which takes all four drawn blocks extracted (the amplifier's wiring is 1,852 fF). Trim rows are the worst of five fixed mismatch seeds. The corners are in the locked limits: tt (3.3 V, 27 C), slow_cold (ss, 3.135 V, -5 C), slow_hot (ss, 3.135 V, 85 C) and fast_hot (ff, 3.465 V, 85 C). The project row on the largest Vce with slow transistors at 3.465 V runs the pam4 bench at slow_cold and slow_hot with the supply at the top of its range.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -27,21 +27,22 @@ Every figure below is from the .ci/run of revision 5bb834a on a clean clone on 2
 | Static deviation over 600 mVppd (%) | at most 4 | 0.24 | 0.20 | 0.30 | 0.30 | dc |
 | Inactive-input feedthrough at 28 GHz (dB) | at most -30 | -46.4 | -45.6 | -44.6 | -46.7 | ac |
 | RLM at 56 GBd | at least 0.92 | 0.986 | 0.978 | 0.954 | 0.985 | pam4 |
-| RLM at 56 GBd, clock amplifier extracted too (signoff/clkamp.toml) | at least 0.92 | 0.986 | 0.978 | 0.953 | 0.985 | pam4 |
+| RLM at 56 GBd, clock amplifier extracted too (signoff/clkamp.toml) | at least 0.92 | 0.986 | 0.978 | 0.954 | 0.985 | pam4 |
 | Symbol errors at 56 GBd | 0 | 0 | 0 | 0 | 0 | pam4 |
-| Offset after trim (mV) | at most 3 | 1.43 | 1.28 | 1.50 | 1.53 | trim |
-| Duty error after trim (% of the period) | at most 1 | 0.39 | 0.39 | 0.27 | 0.47 | trim |
+| Offset after trim (mV) | at most 3 | 1.61 | 1.55 | 1.22 | 1.56 | trim |
+| Duty error after trim (% of the period) | at most 1 | 0.30 | 0.26 | 0.24 | 0.33 | trim |
 | Power while interleaving (mW) | at most 580 at tt | 409 |  |  |  | pam4 |
-| Largest Vce from power-up on (V) | at most 1.5 | 1.34 | 1.35 | 1.32 | 1.42 | pam4 |
+| Largest Vce from power-up on (V) | at most 1.5 | 1.29 | 1.33 | 1.24 | 1.35 | pam4 |
+| Largest Vce from power-up on, slow transistors at 3.465 V (V, project row) | at most 1.5 |  | 1.34 | 1.25 |  | pam4 |
 | Largest Vce, static and undriven states (V) | at most 1.5 | 1.40 | 1.44 | 1.37 | 1.42 | dc |
-| Emitter-follower peaking (dB) | at most 1 | 0.50 | 0.55 | 0.43 | 0.39 | ef |
+| Emitter-follower peaking (dB) | at most 1 | 0.42 | 0.47 | 0.34 | 0.31 | ef |
 | Emitter-follower ripple after a step (mV) | at most 1 | 0.62 | 0.67 | 0.52 | 0.51 | ef |
 | RLM over 160 symbols at 56 GBd (project row) | at least 0.92 | 0.978 | 0.982 | 0.974 | 0.974 | pam4_160 |
 | Stretch: bandwidth (GHz) | at least 45 | 51.7 | 49.0 | 37.4, missed | 50.3 | ac |
 | Stretch: RLM at 64 GBd | at least 0.97 | 0.971 | 0.953, missed | 0.927, missed | 0.980 | pam4_64 |
-| Model against transistors, RLM difference | at most 0.02 | 0.0060 | 0.0055 | 0.0024 | 0.0033 | model |
-| Model against transistors, largest level difference (mV, project row) | at most 4 | 1.62 | 2.21 | 9.35, missed | 3.64 | model |
-| Model against transistors, inner eye difference (mV, project row) | at most 10 | 22.5, missed | 0.3 | 1.3 | 28.0, missed | model |
+| Model against transistors, RLM difference | at most 0.02 | 0.0059 | 0.0054 | 0.0024 | 0.0032 | model |
+| Model against transistors, largest level difference (mV, project row) | at most 4 | 2.13 | 2.14 | 9.35, missed | 3.84 | model |
+| Model against transistors, inner eye difference (mV, project row) | at most 10 | 22.7, missed | 0.1 | 1.4 | 27.6, missed | model |
 | Model's gain at 1 GHz (dB, project row) | at least 0 | 4.37 | 4.13 | 3.18 | 4.31 | model_fit |
 
 Both stretch rows are missed at slow_hot, and the RLM at 64 GBd at slow_cold too. The drawn output driver and input buffers cost bandwidth (48.5 GHz at slow_hot with the core alone drawn) and settling at the slow corners. A stretch row gates nothing, and both are measured, not tuned for, and listed in signoff/pending. The model's level and eye rows are listed there too, and so is the clock amplifier's place in the macro's benches: extracted, its emitter followers peak by up to 8.6 dB under supply excitation at tt. The design notes give the analysis, and the crossed corners, the offset, drift and phase records in records/ come from revisions with the core alone drawn.
