@@ -17,8 +17,8 @@ xm_kick kick kick ref vee sg13_hv_nmos w=10u l=0.45u ng=2 as=6p ad=3p ps=12.4u p
 xr_kick kick vee vee rppd w=0.5u l=20u b=0 ; 10 kohm, 1.5 ns with xc_kick
 
 * cascode gate
-* xc_gcas keeps gcas its drop below vcc through a fast ramp, where xr_gcas alone
-* charges the cascode gates too slowly to let the sources conduct
+* xc_gcas holds gcas at its drop below vcc through a fast ramp. xr_gcas alone charges
+* the cascode gates too slowly for the sources to conduct when the ramp ends.
 xr_gcas vcc gcas vee rppd w=1u l=7.98u b=0 ; 0.4 V, so the sources keep 0.5 V at slow_cold
 xc_gcas vcc gcas cap_cmim w=8u l=8u
 xm_diode_gcas gcas gcas gcas_m vee sg13_hv_nmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u

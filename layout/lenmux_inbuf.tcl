@@ -390,8 +390,8 @@ rect m1 62.5 -102.0 63.5 -91.0
 
 place $c_kick 67.0 -57.0 0
 
-# cascode gate capacitor, its bottom plate back to the gate resistor's lower head on
-# metal4, clear of the bypass capacitor's plate
+# cascode gate capacitor, its bottom plate back to the end of the gate line on metal4,
+# clear of the bypass capacitor's plate
 place $c_gcas 67.0 -46.0 0
 rect m1 44.475 -73.3 46.3 -72.7
 stack 1 4 45.4 -73.25 46.2 -72.75
