@@ -267,6 +267,8 @@ Split tails at 1.51 V with slow transistors at 3.465 V
    third after the ramp. When the ramp ends at 3.465 V and 85 C the tail
    reference stands at 1.11 V and the follower sources carry 81 % of their
    current.
+   The first drawing of these parts left the bleed resistor's upper head
+   with too little Metal2 (rule M2.d), and a pad on it cleared the rule.
 
    Tried first, each in the power-up run alone: removing the tail
    reference's capacitor (1.38 V), a larger core start-up capacitor (1.42 V
@@ -1142,9 +1144,10 @@ The .ci/run of revision b4ed18f, with the project row vce_slow_top (two
 more pam4 runs of about 3 minutes each), took 34 min 37 s and 222
 CPU-minutes on a clean clone with an empty HOME (8 cores, no other run):
 the macro's spec check 26.8 minutes and its three faults 5.2 minutes, over
-the 30 minutes that CI aims at. Its runs took no longer than before one by
-one (pam4 at tt 2.7 minutes, a trim 1.7 to 2.8 minutes a seed, the model
-bench 13.6 to 14.8 minutes a corner), and the model bench at tt took 12.3
-and 12.5 minutes on revisions 186212b and 8a7e17e side by side, so the
-power-up repair costs no simulation time. The rest of the difference from
+the 30 minutes that CI aims at. The runs that earlier records time took
+no longer (pam4 at tt 2.7 minutes against 3.3, a trim at tt 143 seconds a
+seed against 145), and the model bench at tt took 12.3 and 12.5 minutes on
+revisions 186212b and 8a7e17e side by side, so the power-up repair costs
+no measurable simulation time. The model bench took 13.6 to 14.8 minutes a
+corner in this run, with no earlier figure for the same revision. The rest of the difference from
 the run of revision 5bb834a was not traced.
